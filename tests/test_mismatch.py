@@ -1,0 +1,79 @@
+import re
+
+import numpy as np
+import pytest
+
+from desmo import mismatch
+
+CELLS = """
+.subckt inv a y vdd vss
+nup y a vdd vdd pmos_lvt nfin=2 l=20n ; label
+ndown y a vss vss nmos_lvt nfin=2 l=20n
+.ends
+.subckt rx_slicer a y vdd vss
+x1 a b vdd vss inv
+ntail b a vss vss nmos_lvt nfin=1 l=20n
+.ends
+.subckt tx_leg a y vdd vss
+nplain y a vss vss nmos_lvt nfin=1 l=20n
+.ends
+.subckt desmo_rx a y z vdd vss
+xslicer_e a y vdd vss rx_slicer
+xslicer_o a z vdd vss rx_slicer
+xleg a q vdd vss tx_leg
+.ends
+"""
+
+
+def drawn(text):
+    """delvtrand of each device line, keyed by subckt copy and device."""
+    values, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            current = words[1]
+        match = re.search(r"delvtrand=(\S+)", line)
+        if match:
+            values[(current, words[0])] = float(match.group(1))
+    return values
+
+
+def test_block_deck_and_lane_deck_see_the_same_devices():
+    lane = drawn(mismatch.apply("lane\n" + CELLS + "xrx a y z vdd 0 desmo_rx\n.end\n", 3))
+    block = drawn(mismatch.apply("block\n" + CELLS + "xslicer_e a y vdd 0 rx_slicer\n.end\n", 3))
+    assert lane[("inv__xrx_xslicer_e_x1", "nup")] == block[("inv__xslicer_e_x1", "nup")]
+    assert lane[("rx_slicer__xrx_xslicer_e", "ntail")] == block[("rx_slicer__xslicer_e", "ntail")]
+    assert lane[("rx_slicer__xrx_xslicer_e", "ntail")] != lane[("rx_slicer__xrx_xslicer_o", "ntail")]
+
+
+def test_only_listed_blocks_are_drawn():
+    text = mismatch.apply("lane\n" + CELLS + "xrx a y z vdd 0 desmo_rx\n.end\n", 3)
+    assert "nplain y a vss vss nmos_lvt nfin=1 l=20n\n" in text
+    assert len(drawn(text)) == 2 * 3
+
+
+def test_seed_changes_every_device_and_repeats():
+    deck = "block\n" + CELLS + "xslicer_e a y vdd 0 rx_slicer\n.end\n"
+    first, again, other = (drawn(mismatch.apply(deck, seed)) for seed in (1, 1, 2))
+    assert first == again
+    assert all(first[key] != other[key] for key in first)
+
+
+def test_sigma():
+    values = np.array([mismatch.draw(5, f"xdline.n{index}") for index in range(4000)])
+    assert abs(values.std() - 0.015) < 0.0015
+    assert abs(values.mean()) < 0.001
+
+
+def test_existing_delvtrand_is_replaced_and_deck_order_kept():
+    deck = "title\n" + CELLS.replace("nfin=1 l=20n\n.ends\n.subckt tx_leg",
+                                     "nfin=1 l=20n delvtrand=0.5\n.ends\n.subckt tx_leg")
+    text = mismatch.apply(deck + "xslicer_e a y vdd 0 rx_slicer\n.tran 1p 1n\n.end\n", 1)
+    lines = text.splitlines()
+    assert lines[0] == "title" and lines[-1] == ".end"
+    assert "delvtrand=0.5" not in text.split(".subckt rx_slicer__xslicer_e")[1]
+
+
+def test_unterminated_subckt_fails():
+    with pytest.raises(ValueError):
+        mismatch.apply("title\n.subckt rx_slicer a y\nx1 a y inv\n.end\n", 1)
