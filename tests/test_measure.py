@@ -1,0 +1,153 @@
+import numpy as np
+import pytest
+
+from desmo import measure
+
+UI = 125e-12
+
+
+def nrz(bits, levels=(0.0, 0.7), rise=20e-12, step=0.5e-12, shifts=None):
+    """Bits as a waveform with linear edges centred on the bit boundaries (plus shifts)."""
+    shifts = np.zeros(len(bits)) if shifts is None else shifts
+    t = np.arange(0, len(bits) * UI, step)
+    v = np.full(t.shape, levels[0])
+    for index, bit in enumerate(bits):
+        v[t >= index * UI + shifts[index]] = levels[bit]
+    kernel = np.ones(int(rise / step)) / int(rise / step)
+    return t, np.convolve(v, kernel, mode="same")
+
+
+# PRBS
+def test_prbs7_period_and_balance():
+    bits = measure.prbs7(count=254)
+    assert np.array_equal(bits[:127], bits[127:])
+    assert bits[:127].sum() == 64
+    runs = np.diff(np.nonzero(np.diff(bits[:127]))[0])
+    assert runs.max() <= 7
+
+
+def test_prbs7_seeds_differ():
+    assert not np.array_equal(measure.prbs7(0x7f), measure.prbs7(0x15))
+    with pytest.raises(measure.MeasureError):
+        measure.prbs7(0)
+
+
+# CROSSINGS AND DECISIONS
+def test_crossings_direction_and_time():
+    t = np.array([0, 1, 2, 3, 4.0])
+    v = np.array([0, 1, 1, 0, 0.0])
+    assert np.allclose(measure.crossings(t, v, 0.25), [0.25])
+    assert np.allclose(measure.crossings(t, v, 0.25, rising=False), [2.75])
+
+
+def test_decisions_read_sign_and_undecided():
+    t = np.linspace(0, 10, 101)
+    q = np.where(t < 5, 0.7, 0.0)
+    qb = np.where(t < 5, 0.0, 0.7)
+    qb[(t > 7.5) & (t < 8.5)] = 0.05
+    out = measure.decisions(t, q, qb, [1.0, 6.0, 7.0], 1.0, 0.7)
+    assert list(out) == [1, 0, -1]
+
+
+def test_decisions_edge_outside_fails():
+    t = np.linspace(0, 10, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.decisions(t, t, t, [9.5], 1.0, 0.7)
+
+
+# COMPARE
+def test_compare_counts_errors_after_preamble_only():
+    sent = measure.prbs7(count=143)
+    received = np.concatenate(([0, 1, 1], sent))
+    received[3 + 2] ^= 1                     # preamble error: not counted
+    received[3 + 20] ^= 1                    # two compared errors
+    received[3 + 100] = -1
+    result = measure.compare(received, sent, 16, 127, range(8))
+    assert result["latency"] == 3
+    assert result["errors"] == 2
+    assert result["preamble_errors"] == 1
+    assert result["bits"] == 127
+
+
+def test_compare_inverted_stream_is_all_errors():
+    sent = measure.prbs7(count=143)
+    result = measure.compare(1 - sent, sent, 16, 127, range(1))
+    assert result["errors"] == int(np.sum(sent[16:] == sent[16:]))
+
+
+def test_compare_short_record_fails():
+    sent = measure.prbs7(count=143)
+    with pytest.raises(measure.MeasureError):
+        measure.compare(sent[:100], sent, 16, 127, range(4))
+
+
+# EYE
+def test_eye_height_known_levels_both_orders():
+    bits = [0, 1, 0, 1, 1, 0]
+    t, v = nrz(bits, levels=(0.1, 0.6))
+    centres = (np.arange(6) + 0.5) * UI
+    assert measure.eye_height(t, v, centres, bits) == pytest.approx(0.5, abs=1e-6)
+    v2 = v.copy()
+    v2[(t > 1 * UI) & (t < 2 * UI)] -= 0.2   # a weak one
+    v2[(t > 2 * UI) & (t < 3 * UI)] += 0.1   # a high zero
+    assert measure.eye_height(t, v2, centres, bits) == pytest.approx(0.2, abs=1e-6)
+    v3 = v.copy()
+    v3[(t > 1 * UI) & (t < 2 * UI)] -= 0.1
+    v3[(t > 2 * UI) & (t < 3 * UI)] += 0.2
+    assert measure.eye_height(t, v3, centres, bits) == pytest.approx(0.2, abs=1e-6)
+
+
+def test_eye_height_swapped_bits_is_negative():
+    bits = np.array([0, 1, 0, 1, 1, 0])
+    t, v = nrz(bits)
+    centres = (np.arange(6) + 0.5) * UI
+    assert measure.eye_height(t, v, centres, 1 - bits) == pytest.approx(-0.7, abs=1e-6)
+
+
+def test_eye_width_of_shifted_edges():
+    # edges 4 ps early and 6 ps late in turn: crossings spread over 10 ps
+    bits = measure.prbs7(count=40)
+    shifts = np.where(np.arange(40) % 2, 6e-12, -4e-12)
+    t, v = nrz(bits, rise=20e-12, shifts=shifts)
+    centres = (np.arange(40) + 0.5) * UI
+    width = measure.eye_width(t, v, centres[2:-2], bits[2:-2], UI)
+    assert width == pytest.approx((UI - 10e-12) / UI, abs=0.01)
+    late = measure.eye_width(t, v, centres[2:-2] + 30e-12, bits[2:-2], UI)
+    assert late == pytest.approx(width, abs=0.01)
+
+
+def test_eye_width_closed_is_zero():
+    bits = np.array([0, 1, 0, 1])
+    t, v = nrz(bits)
+    assert measure.eye_width(t, v, (np.arange(4) + 0.5) * UI, 1 - bits, UI) == 0.0
+
+
+def test_eye_needs_both_symbols():
+    t, v = nrz([1, 1, 1])
+    with pytest.raises(measure.MeasureError):
+        measure.eye_height(t, v, [60e-12, 190e-12], [1, 1])
+
+
+# ENERGY
+def test_energy_of_constant_current():
+    t = np.linspace(0, 2e-9, 201)
+    supply = (np.full(t.shape, 0.7), np.full(t.shape, -1e-3))
+    other = (np.full(t.shape, 0.7), np.full(t.shape, -2e-3))
+    energy = measure.energy_per_bit(t, [supply], 0.5e-9, 1.5e-9, 8)
+    assert energy == pytest.approx(0.7e-3 * 1e-9 / 8)
+    both = measure.energy_per_bit(t, [supply, other], 0.5e-9, 1.5e-9, 8)
+    assert both == pytest.approx(3 * energy)
+
+
+def test_energy_window_and_input_checks():
+    t = np.linspace(0, 1e-9, 11)
+    supply = (np.full(t.shape, 0.7), np.full(t.shape, -1e-3))
+    with pytest.raises(measure.MeasureError):
+        measure.energy_per_bit(t, [supply], 0, 2e-9, 8)
+    with pytest.raises(measure.MeasureError):
+        measure.energy_per_bit(t, [supply], 0, 1e-9, 0)
+    bad = (np.full(t.shape, 0.7), np.full(t.shape, np.nan))
+    with pytest.raises(measure.MeasureError):
+        measure.energy_per_bit(t, [bad], 0, 1e-9, 8)
+    with pytest.raises(measure.MeasureError):
+        measure.energy_per_bit(t, [(supply[0][:5], supply[1])], 0, 1e-9, 8)
