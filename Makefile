@@ -5,6 +5,8 @@ CORNER ?= tt
 BLOCK_BENCHES := tx_clkbuf tx_ser4 tx_leg tx_driver tx_strobe_drv \
                  rx_strobe rx_ckgen rx_strobe_path rx_dline rx_slicer rx_slicer_offset rx_vref_dac
 SEEDED := rx_strobe rx_strobe_path rx_dline rx_slicer_offset
+# rx_dline takes about 11 CPU minutes and signoff runs it at ss and ff (delay_line)
+TEST_BENCHES := $(filter-out rx_dline,$(BLOCK_BENCHES))
 
 .PHONY: all venv channel lane benches $(BLOCK_BENCHES) test pytest plots clean
 
@@ -39,7 +41,7 @@ pytest: all
 	$(PYTHON) -m pytest -q tests
 
 test: pytest
-	$(MAKE) -j4 benches
+	$(MAKE) -j4 $(TEST_BENCHES)
 	$(SIGNOFF) run signoff/desmo.toml
 
 plots: all

@@ -115,3 +115,15 @@ def test_choose_delay_code_balances_both_clocks():
     assert rising[code] == pytest.approx(182e-12, abs=1.1e-12)   # each clock 3 ps off
     code, _ = lane.choose_delay_code([falling, rising], 60e-12)
     assert falling[code] == pytest.approx(188e-12, abs=1.1e-12)
+
+
+def test_delay_per_code_marks_a_code_that_stops_the_strobe():
+    strobe = np.arange(16) * 250e-12
+    clock = strobe[:8] + 300e-12                        # the clock stops after the first hold
+    changes = np.array([0, 2000, 3900]) * 1e-12
+    with pytest.raises(measure.MeasureError):
+        lane.delay_per_code(strobe, clock, changes, 100e-12)
+    delays = lane.delay_per_code(strobe, clock, changes, 100e-12, strict=False)
+    assert delays[0] == pytest.approx(300e-12) and np.isnan(delays[1])
+    code, _ = lane.choose_delay_code([[300e-12, np.nan]], 50e-12)
+    assert code == 0

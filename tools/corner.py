@@ -164,7 +164,7 @@ def strobe_delays(corner):
     for side, rising in (("e", True), ("o", False)):
         edges = measure.crossings(t, strobe, 0.0, rising=rising)
         clock = measure.crossings(t, data[f"v(ck_{side})"], corner.vdd / 2)
-        delays.append(lane.delay_per_code(edges, clock, changes, CODE_SETTLE))
+        delays.append(lane.delay_per_code(edges, clock, changes, CODE_SETTLE, strict=False))
     return np.array(delays)
 
 
@@ -310,12 +310,15 @@ def run_lane(corner):
         delays = delay_job.result()
     candidates = char["path_candidates"]
     reference = delays[0][REFERENCE_CODE]
+    if np.isnan(reference):
+        raise measure.MeasureError(f"delay code {REFERENCE_CODE} does not pass the strobe")
     path_offset = float(candidates[np.argmin(np.abs(candidates - reference))] - reference)
     grid, pulses = char["grid"], char["pulses"]
     unit = sum(pulses) / 7
 
     # coarse centre on two-level drive, then solve; solve again if the centre moved
-    delay_step = (delays[0][-1] - delays[0][0]) / (lane.CODES - 1)
+    passing = ~np.isnan(delays).any(axis=0)
+    delay_step = np.ptp(delays[0][passing]) / (np.count_nonzero(passing) - 1)
     centre = lane.eye_centre(grid, unit, solver.two_level_table())
     for _ in range(2):
         cursors = np.array([lane.cursors(grid, unit, centre + shift)
@@ -352,7 +355,8 @@ def run_lane(corner):
                     "predicted_eye_mv": 1e3 * (ones - zeros),
                     "slicer_offset_e_mv": 1e3 * (trips["e"] - (0.1 * corner.vdd + reference_code * step)),
                     "slicer_offset_o_mv": 1e3 * (trips["o"] - (0.1 * corner.vdd + reference_code * step)),
-                    "delay_code0_ps": 1e12 * delays[0][0], "delay_code127_ps": 1e12 * delays[0][-1]})
+                    "delay_codes_passing": int(np.count_nonzero(passing)),
+                    "delay_min_ps": 1e12 * np.nanmin(delays[0]), "delay_max_ps": 1e12 * np.nanmax(delays[0])})
     record = {"corner": corner.name, "table": table.tolist(), "cursors": cursors.tolist(),
               "centre_ps": centre * 1e12, "solver_openings": list(map(float, solved.openings)),
               "delays_ps": (1e12 * delays).tolist(), "codes": codes, "figures": figures,

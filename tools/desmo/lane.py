@@ -132,13 +132,14 @@ def superpose(grid, pulses, codes, phase, taps=range(-1, 12)):
 
 
 # STROBE PATH DELAY
-def delay_per_code(strobe_rise, clock_rise, changes, settle):
+def delay_per_code(strobe_rise, clock_rise, changes, settle, strict=True):
     """Delay of an edge that entered after each code change and left before the next.
 
     strobe_rise and clock_rise are the rising crossings at the line's input and
     at the slicer clock. The first hold must start with the strobe, so its
     first edge is clean; after that each edge is paired by continuity, because
-    an edge in flight at a code change can be lost or split.
+    an edge in flight at a code change can be lost or split. A code that
+    passes no clean edge fails, or with strict=False gets NaN.
     """
     strobe_rise = np.asarray(strobe_rise)
     clock_rise = np.asarray(clock_rise)
@@ -156,20 +157,24 @@ def delay_per_code(strobe_rise, clock_rise, changes, settle):
             if abs(clock - edge - expected) < STROBE_PERIOD / 2 and clock < end:
                 found = clock - edge
                 break
-        if found is None:
+        if found is None and strict:
             raise measure.MeasureError(f"no clean edge in the hold from {begin:.3e} s")
-        out.append(found)
-        expected = found
+        out.append(np.nan if found is None else found)
+        expected = expected if found is None else found
     return np.array(out)
 
 
 def choose_delay_code(delays, target_phase):
     """Code that puts both slicer clocks nearest phase + m UI, m nearest the middle of the range.
 
-    delays holds one row a slicer clock, each clock timed from its own strobe edge.
+    delays holds one row a slicer clock, each clock timed from its own strobe edge;
+    a code that does not pass the strobe is NaN and never chosen.
     """
     delays = np.atleast_2d(delays)
-    middle = 0.5 * (delays[0].min() + delays[0].max())
+    middle = 0.5 * (np.nanmin(delays[0]) + np.nanmax(delays[0]))
     m = np.rint((middle - target_phase) / UI)
     target = target_phase + m * UI
-    return int(np.argmin(np.abs(delays - target).max(axis=0))), float(target)
+    error = np.abs(delays - target).max(axis=0)
+    if np.all(np.isnan(error)):
+        raise measure.MeasureError("no delay code passes the strobe")
+    return int(np.nanargmin(error)), float(target)

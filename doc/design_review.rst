@@ -1,0 +1,174 @@
+Plan review
+===========
+
+The plan was reviewed before design work began, and a second reading of it
+followed later. Each finding below keeps the failing case in short form, its
+severity, what changed, and the test or run that covers it. Where the part
+that covers a finding is not built yet, the finding stands in
+``signoff/pending`` under its own key until it is.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Cursors were taken around a centre no step had found yet. A start
+       30 ps late at ss left 47 mV of eye after solving, 50 ps closed it.
+     - high
+     - Power-up sequence aligns, measures codes per UI, scans for a coarse
+       centre with two-level drive, then measures cursors, solves and scans.
+     - logic bench (not built; pending ``review_r1``)
+   * - R2
+     - Max-min over three phases with ties to the smaller swing let the
+       swing shrink for free, and the centre eye fell from 271 to 88 mV.
+     - high
+     - Lexicographic compare (outer phases capped at a floor, centre,
+       swing), never below the two-level centre opening.
+     - ``tests/test_solver.py`` (R2 case: the old rule takes the centre from
+       273 to 95 mV, the solver gives 313 mV); lane at tt
+   * - R3
+     - A 140 ps line at ff is barely one UI, so the scan saw a truncated eye
+       and drift pushed the code off the end.
+     - high
+     - rx_dline is 7 bits with at least 2 UI at ff, and training centres in
+       the middle UI.
+     - ``delay_range`` and ``delay_step`` rows (bench not in the
+       configuration yet; pending); ``model_scan_check`` (pending)
+   * - R4
+     - Changing the delay code with the strobe running let an edge in flight
+       see code 0 or 63, with a runt clock.
+     - high
+     - Unit loads spread evenly so one step is one unit; codes change only
+       while decisions are discarded.
+     - rx_dline structure; a bench stepping the code with the strobe running
+       is pending (``review_r4``)
+   * - R5
+     - No idle-slot rule and no DAC settling in the model; VREF restored one
+       word early was 146 mV off.
+     - high
+     - Tracker works in resumable pieces in slots of 64 words or more and
+       waits the DAC's settling; DAC modelled as a first-order settle.
+     - ``benches/rx_vref_dac.sp`` (settles to 1 mV in 12.5 ns at ss);
+       tracker cases pending (``review_r5``)
+   * - R6
+     - Cursor pulses put the slicer outside the window of an LVT slicer, and
+       a search ending on a ladder end passed as valid.
+     - medium
+     - Slicer with complementary input pairs rated over 0.1 to 0.9 vdd;
+       pulses from code 3 to 5; a clipped search fails with its own code.
+     - ``benches/rx_slicer.sp`` at tt (worst decision 31 ps over 0.1 to
+       0.9 vdd); clipped-search case pending (``review_r6``)
+   * - R7
+     - At ff the two-level eye left the ladder's span, so no vertical edge
+       was found.
+     - medium
+     - Scan the VREF axis on reduced drive where the predicted eye leaves the
+       ladder.
+     - ``model_scan_check`` at ff (pending)
+   * - R8
+     - The CPU table left out characterisation, training, the wire-doubled
+       lane and the faults.
+     - medium
+     - Delay codes in one transient, no shared cache between benches, CPU
+       table replaced by measured figures.
+     - README, measured CPU per bench
+   * - R9
+     - One evaluation a clock made a byte re-solve 442 µs, longer than the
+       long run, so no new table ever took effect.
+     - medium
+     - 16 patterns a clock, byte re-solve under 30 µs, long run logs two
+       table swaps.
+     - logic bench and ``model_long_run`` rows (pending ``review_r9``)
+   * - R10
+     - DBI on the PRBS path left the DQ wire constant or altered 36% of the
+       bits.
+     - medium
+     - DBI bypassed in PRBS, training and tracking; own PRBS phase per pin.
+     - logic bench (pending ``review_r10``)
+   * - R11
+     - Mismatch only in the slicers hid 7.3 ps of strobe duty error at 3
+       sigma.
+     - low
+     - Seeded mismatch on every device of rx_strobe, rx_dline, rx_ckgen and
+       rx_slicer.
+     - lane at tt with seed 1 on every receiver timing and decision device;
+       ``tools/strobe_duty_seeds.py`` (20 seeds)
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - The tracker cannot know how long an idle slot lasts. A 20-word pause
+       with codes moved at its start returns data before VREF has settled.
+     - high
+     - Tracking starts a piece only on an idle grant, by which the user
+       guarantees at least 64 further idle words, and finishes it within
+       them. The model's traffic gets ungranted gaps of 1 to 63 words.
+     - tracker and model (not built; pending ``review_s1``)
+   * - S2
+     - The single-entry coordinate search never leaves two-level drive,
+       because no single entry reaches all eight patterns that share the
+       worst opening, and peak-to-peak swing ties every candidate.
+     - high
+     - Swing is the sum over all entries of the distance from mid-level;
+       the search also moves pairs of entries and starts from de-emphasis
+       tables of 1, 2 and 3 codes.
+     - ``tests/test_solver.py``: the plan's search stalls on every typed-in
+       set, the fixed solver meets an exhaustive search of all 8^8 symmetric
+       tables on seven sets; the lane at tt
+   * - S3
+     - A 5% supply step moves the whole strobe path, not 12 ps as budgeted,
+       and the jump can exceed the half-eye before the tracker re-centres.
+     - medium
+     - The jump is budgeted from simulation: at ss, code 64, seed 1, the
+       delay line moves 16.5 ps and the strobe receiver with the clock
+       generator 1.2 ps for 0.665 to 0.700 V. That fits the half-eye of the
+       lane at ss but not a half-eye at the 0.35 UI limit (22 ps) with
+       jitter. Training toward the earliest centre that leaves drift guard,
+       and a shorter line, are still open.
+     - pending ``review_s3``
+   * - S4
+     - The only 2-D scan runs at power-up, at 0 °C, so the scanned width
+       says nothing of the hot end after the supply step.
+     - medium
+     - The margin scan runs again at the hot end of the ramp and after the
+       step with the tracked table and codes; the smallest width of all
+       scans is reported.
+     - model long run (not built; pending ``review_s4``)
+   * - S5
+     - The model has no crosstalk, and the 20% agreement row is loose enough
+       to hide it.
+     - medium
+     - The model adds the coupled step responses from each neighbour and
+       from the strobe, characterised at each corner and driven by the
+       actual neighbouring data. The lane already shows the strobe's steady
+       pattern on an idle dq (about ±22 mV at tt).
+     - model (not built; pending ``review_s5``)
+   * - S6
+     - Stepping the delay code every strobe period measures edges that pass
+       part of the line under each of two codes, which averages a large
+       step with a small one.
+     - medium
+     - Each code is held four strobe periods, and only an edge that entered
+       after the change and left before the next is measured. Edges are
+       paired by continuity, because at ss the 63 to 64 change drops the
+       pulse in flight.
+     - ``benches/rx_dline.sp`` (in-flight edges off by up to 74 ps at tt, one
+       dropped pulse at ss); lane characterisation at every corner
