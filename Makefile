@@ -1,6 +1,7 @@
 PYTHON ?= build/venv/bin/python
 SIGNOFF ?= signoff
 CORNER ?= tt
+WIRE ?= 1
 
 BLOCK_BENCHES := tx_clkbuf tx_ser4 tx_leg tx_driver tx_strobe_drv \
                  rx_strobe rx_ckgen rx_strobe_path rx_dline rx_slicer rx_slicer_offset rx_vref_dac
@@ -32,9 +33,11 @@ benches: $(BLOCK_BENCHES)
 $(BLOCK_BENCHES): all
 	@mkdir -p build/bench
 	@seed=""; case " $(SEEDED) " in *" $@ "*) seed="--seed 1";; esac; \
-	/usr/bin/time -f "cpu_seconds = %U" -o build/bench/$@.$(CORNER).cpu \
-	  $(PYTHON) tools/run_bench.py benches/$@.sp --corner $(CORNER) $$seed > build/bench/$@.$(CORNER).out; \
-	status=$$?; echo "== $@ $(CORNER) $$seed"; cat build/bench/$@.$(CORNER).out build/bench/$@.$(CORNER).cpu; \
+	run=$@.$(CORNER).wire$(WIRE); \
+	/usr/bin/time -f "cpu_seconds = %U" -o build/bench/$$run.cpu \
+	  $(PYTHON) tools/run_bench.py benches/$@.sp --corner $(CORNER) --wire $(WIRE) $$seed \
+	  > build/bench/$$run.out; \
+	status=$$?; echo "== $@ $(CORNER) wire $(WIRE) $$seed"; cat build/bench/$$run.out build/bench/$$run.cpu; \
 	exit $$status
 
 pytest: all

@@ -147,9 +147,13 @@ Lane bench
   averages the idle line over each phase of the strobe period and subtracts
   that pattern before it takes the pulses; each slicer's VREF includes the
   pattern at its own sampling phase.
-* **Operating point with KLU.** The lane deck at ff failed its operating
-  point ("timestep too small", node ck0) with KLU and converged with Sparse.
-  The slice decks use Sparse, the strobe-path deck KLU.
+* **Operating point with KLU.** An early lane deck at ff stopped at its
+  first clock edge ("timestep too small", node ck0) with KLU and ran with
+  Sparse, so the slice decks stayed on Sparse. On the present circuits the
+  pulse and lane decks run at tt, ss and ff with KLU, their waveforms agree
+  with Sparse's within 0.4 mV after the first nanosecond (the slicers' SR
+  latches start in either state), and the lane deck takes about 10% less
+  CPU. Every lane deck now uses KLU.
 * **Sampling phase.** Taking the centre at the tallest two-level opening put
   it 91 ps into a UI whose eye is open from −3 to 115 ps at ss, so the late
   phase sat on the crossing and the solver kept two-level drive. The centre
@@ -160,3 +164,22 @@ Lane bench
   drives the strobe path from bench sources, whose edges differ from the
   line's. The pulse deck measures the same path in the slice at code 64, and
   the difference (under 3 ps at every corner) moves every code's delay.
+
+CI
+--
+
+* **Lane failed at its first deck.** CI on a clean clone failed after 43
+  minutes with the spec check failed, and the part of its output on record
+  does not name the item. A whole ``signoff run`` here then stopped the tt
+  lane at once: ngspice knew no bsimcmg_va model. The lane starts its delay
+  and pulse decks in two threads in one folder, and each rewrote
+  ``.spiceinit`` just as the other's ngspice read it. The file is now written
+  aside and renamed into place, a test runs eight decks at once in one
+  folder, and an unknown model type fails a run.
+* **Lane time-out.** In the run before that, which ended OPEN in 31 minutes,
+  the ff lane took 33 minutes of its 40-minute allowance with ten
+  simulations sharing 8 cores, so a slower CI host can cross it. The lane's
+  allowance is now 60 minutes, and every lane deck uses KLU.
+* **Larger time step.** A 3.5 ps or 5 ps maximum step would cut the lane's
+  CPU, but the pulse and delay decks at ff then stopped with "timestep too
+  small" inside the first 5 ns. The decks keep 2 ps.

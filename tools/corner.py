@@ -50,9 +50,10 @@ class Corner:
         self.run_dir = Path(run_dir)
         self.levels = "\n".join((ROOT / path).read_text() for path in LEVELS + [CHANNEL])
 
-    def deck(self, name, body, tstop, probes, options=""):
+    def deck(self, name, body, tstop, probes):
+        # KLU: Sparse's pivot order ran the delay line six times slower at ss
         deck = (f"desmo {name} at {self.name}\n.include {self.header}\n{self.netlist}\n"
-                f"{self.levels}\n{body}\n{options}\n"
+                f"{self.levels}\n{body}\n.options klu\n"
                 f".tran {STEP:.3e} {tstop:.4e} 0 {MAX_STEP:.3e}\n"
                 ".control\nset wr_singlescale\nrun\n"
                 f"linearize {' '.join(probes)}\n"
@@ -60,8 +61,8 @@ class Corner:
                 "echo DESMO_DONE\n.endc\n.end\n")
         return mismatch.apply(deck, LANE_SEED)
 
-    def run(self, name, body, tstop, probes, options=""):
-        spice.run(self.deck(name, body, tstop, probes, options), self.run_dir, name)
+    def run(self, name, body, tstop, probes):
+        spice.run(self.deck(name, body, tstop, probes), self.run_dir, name)
         t, data = spice.read_wrdata(self.run_dir / f"{name}.dat", probes)
         if t[-1] < tstop - 2 * STEP:
             raise spice.SimError(f"{name}: waveform ends at {t[-1]:.3e} s")
@@ -146,17 +147,15 @@ def strobe_delays(corner):
         levels = corner.vdd * ((np.arange(lane.CODES) >> bit) & 1)
         body += (f"vdl{bit} dl{bit}_s 0 pwl({lane.pwl(changes[1:-1], levels, 20e-12)})\n"
                  f"rdl{bit} dl{bit}_s dl{bit} 1k\n")
-    edges = int((tstop - first) / STROBE_PERIOD)
+    periods = int((tstop - first) / STROBE_PERIOD)
     full = 30e-12 / 0.8
     for node, level, delay in (("dqs_t_rx", 0, first), ("dqs_c_rx", corner.vdd, first)):
         other = corner.vdd - level
         body += (f"v{node} {node}_s 0 pulse({level} {other} {delay:.4e} {full:.4e} {full:.4e} "
-                 f"{STROBE_PERIOD / 2 - full:.4e} {STROBE_PERIOD:.4e} {edges})\n"
+                 f"{STROBE_PERIOD / 2 - full:.4e} {STROBE_PERIOD:.4e} {periods})\n"
                  f"r{node} {node}_s {node} 45\n")
     probes = ["v(dqs_t_rx)", "v(dqs_c_rx)", "v(ck_e)", "v(ck_o)"]
-    # KLU: Sparse picks a poor pivot order for the line at ss and runs six times slower.
-    # The slice decks stay on Sparse, because KLU failed their operating point at ff.
-    t, data = corner.run("delay", body, tstop, probes, ".options klu")
+    t, data = corner.run("delay", body, tstop, probes)
 
     # ck_e rises from the strobe's rising edges, ck_o from its falling ones
     strobe = data["v(dqs_t_rx)"] - data["v(dqs_c_rx)"]

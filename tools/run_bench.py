@@ -55,6 +55,8 @@ def main():
     else:
         deck = local_deck(args.bench, args.corner, args.seed, args.wire)
         run_dir = Path(args.out) / name / args.corner
+        if args.wire is not None:
+            run_dir = run_dir.with_name(f"{args.corner}_wire{args.wire:g}")
     try:
         figures = spice.run(deck, run_dir, name)
     except spice.SimError as error:

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import threading
 import tomllib
 from pathlib import Path
 
@@ -12,7 +13,7 @@ LIMITS = ROOT / "signoff/desmo.limits.toml"
 # ngspice reports these and still exits 0
 FATAL = re.compile(
     r"(^|\s)error\b|timestep too small|simulation\(s\) aborted|singular matrix"
-    r"|could not find|unknown subckt|no such|not found|failed!",
+    r"|could not find|unknown subckt|unknown model type|no such|not found|failed!",
     re.IGNORECASE)
 MEASURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(?:\s*$|\s+\w+\s*=)",
                      re.IGNORECASE)
@@ -61,13 +62,17 @@ def inline_includes(text, base=ROOT, seen=None):
 
 
 def write_spiceinit(run_dir):
-    (run_dir / ".spiceinit").write_text(
+    # Decks of one run folder start in parallel threads. An ngspice that reads a
+    # half-written .spiceinit loads no OSDI models, so the file is replaced whole.
+    scratch = run_dir / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    scratch.write_text(
         "set num_threads=1\n"
         "set ng_nomodcheck\n"
         "set norefvalue\n"
         "set numdgt=10\n"
         f"osdi {OSDI}\n"
         f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+    os.replace(scratch, run_dir / ".spiceinit")
 
 
 def run(deck, run_dir, name="run", require=()):

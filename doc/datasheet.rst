@@ -1,0 +1,132 @@
+DESMO slice datasheet
+=====================
+
+The slice is one DQ and its forwarded strobe of the host write side, from
+the four 2 GHz clock phases and the quarter-rate code bits to the two slicer
+decisions at the far end of the 4 mm interposer line. Every figure here is
+from the transistor schematic in ngspice with estimated wire loads and no
+extracted layout. Where matching matters the receiver carries seed 1 of the
+15 mV threshold mismatch. A lane run compares 127 PRBS7 bits, which shows
+that the eye is open and says nothing about a low error rate.
+
+Pins
+----
+
+=================================== ========= =====================================================
+pin                                 direction function
+=================================== ========= =====================================================
+ck0, ck90, ck180, ck270             in        2 GHz clock phases, 90° apart
+b0w0..b0w3, b1w0..b1w3, b2w0..b2w3  in        code bits 0 to 2 of the four UIs of a word
+dq_tx, dqs_t_tx, dqs_c_tx           out       transmitter pads (200 fF each)
+dq_rx, dqs_t_rx, dqs_c_rx           in        receiver pads (200 fF each)
+dl0..dl6                            in        strobe delay code
+ve0..ve6, vo0..vo6                  in        VREF codes of the even and odd slicers
+q_e, qb_e, q_o, qb_o                out       slicer decisions, held until the next clock edge
+vdd_tx, vdd_rx, vss                 supply    transmitter and receiver supplies, ground
+=================================== ========= =====================================================
+
+Operating conditions
+--------------------
+
+====== ======= ======== ===== ================= =======
+corner process vdd (V)  temp  rpass and cpass   wire
+====== ======= ======== ===== ================= =======
+tt     tt      0.700    25 °C 1.0               1
+ss     ss      0.665    95 °C 1.2               1
+ff     ff      0.735    0 °C  0.8               1
+====== ======= ======== ===== ================= =======
+
+``wire`` scales the 0.15 fF estimated load on every local net. The crossed
+corners (slow and cold, fast and hot at low supply, passives against
+transistors) have not been run.
+
+Lane
+----
+
+From one ``signoff run signoff/desmo.toml`` on the schematic. The table and
+codes come from the reference solver and the lane bench's own
+characterisation at each corner.
+
+============================================ ======= ======= ======= ========= ======================
+figure                                       tt      ss      ff      ss wire 2 limit
+============================================ ======= ======= ======= ========= ======================
+PRBS7 errors in 127 compared bits            0       0       0       0         0 at every corner
+eye height at the slicer input (mV)          490     316     688     314       at least 180 at ss
+eye width at the slicer input (UI)           0.914   0.904   0.924   0.898     at least 0.55 at ss
+energy, both supplies (pJ/bit)               0.704   0.637   0.750   0.650     at most 2.7 at tt
+eye height predicted by superposition (mV)   528     386     714     385
+strobe delay code chosen                     78      51      50      65
+VREF codes chosen (even, odd)                67, 60  63, 60  60, 70  62, 61
+raw slicer offset, seed 1, even (mV)         −4.6    −4.5    −4.5    −4.5
+raw slicer offset, seed 1, odd (mV)          −12.1   −13.0   −12.0   −13.0
+strobe path delay, code 0 (ps)               94      124     76      144
+strobe path delay, code 127 (ps)             446     584     365     707
+============================================ ======= ======= ======= ========= ======================
+
+The table is two-level drive at tt and ff. At ss and at ss with doubled wire
+loads it is 1 1 0 0 7 7 6 6 (entries for histories 000 to 111, then their
+complements): one code off a repeated bit, full drive on the first bit after
+a transition.
+
+Blocks
+------
+
+From the block benches (``make benches``, seed 1 on the seeded ones).
+
+=========================================== ========= ========= ========= ====================
+figure                                      tt        ss        ff        design point
+=========================================== ========= ========= ========= ====================
+delay line, largest step (ps)               3.52      5.67      2.95      at most 8 at ss
+delay line, range (ps)                      354       464       291       at least 140 at ff
+slicer decision, 5 mV, 0.1 to 0.9 vdd (ps)  31.0      40.9      23.4      60
+VREF DAC settling to 1 mV, full step (ns)   9.4       12.5      7.6       16
+driver impedance over the codes (Ω)         45.1–46.1 55.9–58.4 35.5–36.4 45 at tt
+driver level error, worst code (mV)         2.6       6.7       3.8
+=========================================== ========= ========= ========= ====================
+
+Doubled wire loads
+------------------
+
+Every margin below is taken at ss, once with the corner's wire loads and
+once with all of them doubled. Lane figures are from the ``signoff run``
+above; block figures are from the block benches run by
+``tools/run_bench.py --corner ss --wire 1`` and ``--wire 2`` (what
+``make benches CORNER=ss WIRE=2`` runs).
+
+=============================================== ========= ========= ==================
+margin at ss                                    wire 1    wire 2    limit or point
+=============================================== ========= ========= ==================
+lane eye height (mV)                            316.1     313.7     180 (stretch 150)
+lane eye width (UI)                             0.904     0.898     0.55
+lane PRBS7 errors in 127 bits                   0         0         0
+lane energy (pJ/bit)                            0.637     0.650     2.7 at tt
+strobe path, largest step in the lane (ps)      4.85      18.9      8
+strobe path, codes that pass the strobe         128       126
+delay line bench, largest step (ps)             5.67      no edge   8
+delay line bench at ff, range (ps)              291       325       140
+slicer decision, 5 mV (ps)                      40.9      50.9      60
+raw slicer offset, seed 1 (mV)                  −4.38     −4.38
+strobe receiver duty error, seed 1 (ps)         −0.80     −0.86     3 at 3 sigma
+clock generator skew (ps)                       0.49      0.35      2
+serialiser crossing spread (ps)                 1.53      1.83
+serialiser errors in 320 bits                   0         0         0
+driver delay (ps)                               31.1      32.9
+clock buffer skew (ps)                          0.31      0.30      2
+VREF DAC settling, full step (ns)               12.5      12.5      16
+=============================================== ========= ========= ==================
+
+Doubled wire loads cost the eye little, because the driver's levels and
+impedance carry no wire load and the data path's extra delay is common to
+data and strobe. The delay line is the block that moves. Up to code 112 its
+steps stay within 8 ps and it is monotonic. Above that the strobe pulse
+shrinks along the line, the steps become erratic (from −16 to +19 ps) and
+codes 125 and 127 lose the strobe. The delay line's own bench at ss then
+stops, because code 127 puts no edge at the output. The lane never chooses a
+code that passes no edge, and the codes that it chooses sit near the middle
+of the range. At ff the range grows from 291 to 325 ps and the largest step
+from 2.95 to 3.33 ps.
+
+CPU time
+--------
+
+The measured CPU time of each bench is in the README.
