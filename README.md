@@ -134,5 +134,6 @@ runs and two delay-line runs share the 8 cores.
 
 The lane deck alone takes 10 CPU minutes for 23.6 ns at a 2 ps maximum
 step, most of it in the 1,126 transistors' device evaluations. CI adds the
-Python environment, the unit tests and the block benches at tt, about CI_EXTRA
-minutes, which puts it near its 30-minute aim.
+Python environment, the unit tests and the block benches at tt, about 2
+minutes. `.ci/run` on a clean clone with an empty HOME took 29.6 minutes
+here, at its 30-minute aim with no margin.
