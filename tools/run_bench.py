@@ -54,9 +54,8 @@ def main():
         run_dir = Path(os.environ["SIGNOFF_DIR"])
     else:
         deck = local_deck(args.bench, args.corner, args.seed, args.wire)
-        run_dir = Path(args.out) / name / args.corner
-        if args.wire is not None:
-            run_dir = run_dir.with_name(f"{args.corner}_wire{args.wire:g}")
+        folder = args.corner if args.wire is None else f"{args.corner}_wire{args.wire:g}"
+        run_dir = Path(args.out) / name / folder
     try:
         figures = spice.run(deck, run_dir, name)
     except spice.SimError as error:
