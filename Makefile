@@ -5,13 +5,14 @@ WIRE ?= 1
 
 BLOCK_BENCHES := tx_clkbuf tx_ser4 tx_leg tx_driver tx_strobe_drv \
                  rx_strobe rx_ckgen rx_strobe_path rx_dline rx_slicer rx_slicer_offset rx_vref_dac
-SEEDED := rx_strobe rx_strobe_path rx_dline rx_slicer_offset
+# every bench but the slicer's speed bench carries seed 1 of the threshold mismatch
+SEEDED := $(filter-out rx_slicer,$(BLOCK_BENCHES))
 # rx_dline takes about 11 CPU minutes and signoff runs it at ss and ff (delay_line)
 TEST_BENCHES := $(filter-out rx_dline,$(BLOCK_BENCHES))
 
-.PHONY: all venv channel lane benches $(BLOCK_BENCHES) test pytest plots clean
+.PHONY: all venv channel model lane benches $(BLOCK_BENCHES) test pytest plots synth solver-synth crossed strobe-seeds clean
 
-all: venv channel
+all: venv channel model
 
 venv: build/venv/.done
 
@@ -22,6 +23,24 @@ build/venv/.done: requirements.txt
 
 channel: venv
 	$(PYTHON) tools/make_channel.py
+
+# MODEL BENCH
+# The real-number model around the logic, built once for every bench that runs it.
+MODEL_SOURCES := $(wildcard model/*.sv model/*.svh rtl/*.sv) tools/desmo/model.py
+
+model: build/model/desmo_bench
+
+MODEL_JOBS ?= 4
+
+build/model/desmo_bench: $(MODEL_SOURCES) | venv
+	$(PYTHON) tools/desmo/model.py build --jobs $(MODEL_JOBS)
+
+# LOGIC SYNTHESIS
+synth:
+	flow/synth.sh
+
+solver-synth:
+	tests/rtl/solver_synth.sh
 
 # LANE AT ONE CORNER
 lane: all
@@ -40,15 +59,61 @@ $(BLOCK_BENCHES): all
 	status=$$?; echo "== $@ $(CORNER) wire $(WIRE) $$seed"; cat build/bench/$$run.out build/bench/$$run.cpu; \
 	exit $$status
 
-pytest: all
+pytest: all model
 	$(PYTHON) -m pytest -q tests
 
 test: pytest
 	$(MAKE) -j4 $(TEST_BENCHES)
 	$(SIGNOFF) run signoff/desmo.toml
 
-plots: all
+# CROSSED CORNERS
+# Every block bench at the locked ss and ff and at four crossed conditions. A
+# condition is named after the corner it crosses, which the table sets it against.
+CROSSED_DIR ?= build/crossed
+CROSSED := ss_cold ff_hot_low ss_rc_fast ff_rc_slow
+crossed_ss := --corner ss
+crossed_ff := --corner ff
+crossed_ss_cold := --corner ss --temp 0
+crossed_ff_hot_low := --corner ff --temp 95 --vdd 0.665
+crossed_ss_rc_fast := --corner ss --param rpass=0.8 --param cpass=0.8
+crossed_ff_rc_slow := --corner ff --param rpass=1.2 --param cpass=1.2
+CROSSED_RUNS := $(foreach condition,ss ff $(CROSSED),\
+                  $(foreach bench,rx_dline $(filter-out rx_dline,$(BLOCK_BENCHES)),\
+                    $(CROSSED_DIR)/$(bench).$(condition).out))
+
+
+crossed: $(CROSSED_RUNS)
+	$(PYTHON) tools/run_bench.py --table $(CROSSED_DIR) --conditions ss ff $(CROSSED)
+
+# A run that stops still leaves its .out with exit_status, so the table can show it.
+$(CROSSED_DIR)/%.out: | build/venv/.done
+	@mkdir -p $(CROSSED_DIR)
+	@bench=$(basename $*); seed=""; case " $(SEEDED) " in *" $$bench "*) seed="--seed 1";; esac; \
+	/usr/bin/time -f "cpu_seconds = %U" -o $(CROSSED_DIR)/$*.cpu \
+	  $(PYTHON) tools/run_bench.py benches/$$bench.sp $(crossed_$(patsubst .%,%,$(suffix $*))) \
+	  $$seed --out $(CROSSED_DIR) > $(CROSSED_DIR)/$*.part 2> $(CROSSED_DIR)/$*.err; \
+	echo "exit_status = $$?" >> $(CROSSED_DIR)/$*.part; \
+	mv $(CROSSED_DIR)/$*.part $@; echo "== $* $$(tail -n 1 $@), $$(cat $(CROSSED_DIR)/$*.cpu)"
+
+# STROBE PATH OVER 20 SEEDS
+# The ck_e to ck_o split at three delay codes and the strobe duty, at ss with both wire loads.
+SEEDS_DIR ?= build/strobe_seeds
+
+
+strobe-seeds: | build/venv/.done
+	@mkdir -p $(SEEDS_DIR)
+	@failed=0; for wire in 1 2; do \
+	  /usr/bin/time -f "cpu_seconds = %U" -o $(SEEDS_DIR)/ss_wire$$wire.cpu \
+	    $(PYTHON) tools/strobe_duty_seeds.py --corner ss --wire $$wire --jobs 2 --out $(SEEDS_DIR) \
+	    > $(SEEDS_DIR)/ss_wire$$wire.out; \
+	  status=$$?; echo "== strobe seeds, ss, wire $$wire"; \
+	  cat $(SEEDS_DIR)/ss_wire$$wire.out $(SEEDS_DIR)/ss_wire$$wire.cpu; \
+	  [ $$status -eq 0 ] || failed=1; \
+	done; exit $$failed
+
+plots: all model
 	$(PYTHON) tools/plot_channel.py
+	$(PYTHON) tools/plot_model.py
 
 clean:
 	rm -rf build

@@ -37,8 +37,49 @@ ff     ff      0.735    0 °C  0.8               1
 ====== ======= ======== ===== ================= =======
 
 ``wire`` scales the 0.15 fF estimated load on every local net. The crossed
-corners (slow and cold, fast and hot at low supply, passives against
-transistors) have not been run.
+corners below are run outside CI (``make crossed``).
+
+Crossed corners
+---------------
+
+Each block bench ran once, seed 1 where the block carries mismatch, at the
+locked ss and ff and at four crossings of the specification's ranges. The
+figures are from the transistor schematic (``make crossed``, table printed by
+``tools/run_bench.py --table``); the column in brackets is the change from
+the locked corner that the crossing sets out from. Every block held its
+failure list and its design points at every crossing except the VREF ladder
+with passives low against slow transistors, which was then mended.
+
+==================================== ======= ======= ======== ========== ========== ========== ==============
+figure                               ss      ff      ss cold  ff hot low ss RC 0.8  ff RC 1.2  limit or point
+==================================== ======= ======= ======== ========== ========== ========== ==============
+condition (°C, V, rpass and cpass)   95,     0,      0,       95,        95,        0,
+                                     0.665,  0.735,  0.665,   0.665,     0.665,     0.735,
+                                     1.2     0.8     1.2      0.8        0.8        1.2
+serialiser errors                    0       0       0        0          0          0          0
+clock buffer skew (ps)               0.31    0.39    0.26     0.29       0.31       0.36       2
+driver impedance, lowest (Ω)         55.9    35.5    54.2     37.4       41.9       49.8
+driver impedance, highest (Ω)        58.4    36.4    55.9     38.4       46.1       50.3
+driver level error, worst code (mV)  6.7     3.8     4.2      2.8        12.2       2.0
+strobe receiver duty (ps)            −0.80   −0.39   −0.62    −0.52      −0.60      −0.46      ±3
+clock generator skew, largest (ps)   0.49    0.11    0.47     0.11       0.13       0.13       2
+delay line, largest step (ps)        5.67    2.95    4.34     3.44       4.61       3.16       8 at ss
+delay line, range (ps)               464     291     428      342        431        309        140 at ff
+slicer decision, 5 mV (ps)           40.9    23.4    44.2     26.7       37.4       25.3       60
+VREF DAC settling, full step (ns)    12.5    7.6     12.5     6.4        6.1        12.6       16
+VREF DAC smallest step, first (LSB)  0.76    1.00    0.99     0.76       −0.02      0.98       monotonic
+VREF DAC smallest step, mended (LSB) 0.88    1.00    1.00     0.88       0.50       0.99       monotonic
+==================================== ======= ======= ======== ========== ========== ========== ==============
+
+The ladder's switches were 520 Ω, and with the resistors 20% low the switch
+error grew past one LSB at code 63 to 64. Doubling the switches (and setting
+the legs to 2R less 260 Ω) keeps the smallest step at 0.50 LSB there, and the
+``vref_dac_step_rc_fast`` row holds that crossing in CI. The slicer is
+slowest at ss and cold (44.2 ps, against 40.9 ps hot), so ss is not the slicer's
+worst temperature, but it keeps 16 ps of its 60 ps design point. With
+passives low the driver's impedance follows the resistors (41.9 to 46.1 Ω at
+ss), and its worst level error grows to 12.2 mV. The lane was not run at the
+crossings.
 
 Lane
 ----

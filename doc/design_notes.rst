@@ -80,6 +80,13 @@ Receiver
 * **DAC switch resistance.** The switch was first taken at 570 Ω (0.1 V
   across it), but in the ladder it carries 15 mV and is 520 Ω. With the legs
   corrected to 15.48 kΩ the DNL at tt fell from 0.13 to 0.001 LSB.
+* **Ladder not monotonic with passives low.** At ss with rpass and cpass at
+  0.8 (a crossed corner outside CI's three) the resistors shrink while the
+  switches stay slow, and code 63 to 64 stepped −0.02 LSB (DNL 1.02 LSB).
+  The switches are doubled (20 and 28 fins, about 260 Ω at tt) and the legs
+  set to 15.74 kΩ. The same bench then gives a smallest step of 0.50 LSB
+  there, at least 0.88 LSB at the other crossings, and 12.5 ns settling at
+  ss. The case is kept as the ``vref_dac_step_rc_fast`` row.
 
 * **Delay line rise and fall apart.** An NMOS switch onto a PMOS capacitor
   loaded only the lower part of the swing, and rise and fall differed by
@@ -137,6 +144,184 @@ Technique
   starts from the two-level table and from de-emphasis tables of 1, 2 and 3
   codes. It matches an exhaustive search over all 8^8 symmetric tables on the
   seven cursor sets of its tests.
+
+Solver logic
+------------
+
+* **Warm re-solve left its start.** The first ds_solver moved each trial
+  from the best table so far, while the reference moves every trial of a
+  sweep from the sweep's start table, so warm re-solves diverged from the
+  reference. An origin register now holds the sweep's start.
+* **Phase order.** The order in which a table's phases are scored (the
+  binding phase of the current key first, the centre first for a start)
+  must not change while the table is scored. It is fixed when the table's
+  first operation is loaded.
+* **Floor of zero.** With a floor of zero every outer opening capped at
+  zero and the compare fell through to the centre. The floor is
+  (floor_num × two-level centre) >> 8 with floor_num 38, as the reference.
+* **Infeasible starts.** A de-emphasis start below the two-level centre
+  opening was scored in full before being rejected. The centre phase is
+  now scored first.
+* **Icarus.** Icarus read some function arguments otherwise than
+  Verilator, and an unknown value hung its run of the solver testbench.
+  Both were changed in the RTL.
+* **Slack.** The 22-bit add and compare missed 1 GHz at ss by 183 ps when
+  the adders were extracted as ripple adders. The paths were split with
+  registers.
+* **Serial engine, not kept.** One adder and one comparator time-shared over
+  patterns and phases took ds_solver from 7,502 to 3,827 cells (+81 ps), exact
+  on all 530 test solves, but about 200 cycles a table against 28. A byte's
+  power-up then needs 1.57 million cycles at the median line against 250,000
+  budgeted, and the bench's power-up cases grow by minutes, so the parallel
+  engine stays. The cell budget of desmo_host is missed either way (see
+  ``signoff/pending``).
+
+Datapath logic
+--------------
+
+* **Word capture at clk2x.** gear84 captured combinational codes on clk2x
+  and missed the 500 ps half-cycle by 0.68 ns at ss. The codes are now
+  registered on clk first.
+* **Look-up of a whole word a clock.** Eight UIs of table look-up in one clk
+  cycle cost about 280 cells a pin. The look-up moved after the gear to
+  clk2x, four UIs at a time.
+* **Table swap inside a word.** A table written in two halves, or taken by
+  the look-up while a word was half sent, gave one word with a mixed table.
+  ramdac holds a second 12-bit register so that a new table takes effect at
+  a word edge, and the pin bank writes all 24 table bits on one clk edge.
+* **Reset tree on the clk to clk2x paths.** Resets on the clk2x flags put the
+  rst_n tree on those paths (−109 ps at ss). ramdac has no reset, and the
+  reset test shows that its outputs are known after reset all the same.
+* **Stuck slicer passed the PRBS check.** The stateless check
+  rx[j] ^ rx[j−12] ^ rx[j−14] passes a slicer stuck at zero. Seven zeros in a
+  row on one slicer now count as an error, since PRBS7 has at most six.
+* **Direct codes too short.** 12-bit direct codes could not send a 16-UI
+  pulse for the cursor measurement. A 24-bit word is selected by a clk2x copy
+  of the half-word flag.
+* **Icarus and $isunknown.** Icarus 13 returned 1 from $isunknown on a
+  concatenation of known values, so the reset test checks each signal on its
+  own.
+
+Control logic
+-------------
+
+* **Latency one UI off.** The alignment's latency came out one UI off. The
+  logic now re-aligns at the UI centre before it takes the latency.
+* **Last user word overwritten.** A test pattern overwrote the last user
+  word before a slot. Test codes now go through direct registers of their
+  own.
+* **Test codes left on.** Codes of a point stayed on the line during user
+  data after a slot ended. Every point restores the data codes on its own.
+* **Decisions used before settling.** Stale verdict flags and a settle wait
+  counted from the wrong event let decisions count while codes moved. The
+  settle wait now starts after the restore.
+* **2-D width at the wrong VREF.** Scanning the delay axis first measured the
+  width at a VREF off centre. The VREF axis is scanned first.
+* **Latency slip during tracking.** A one-UI slip went unseen between scans.
+  Every probe checks a square pattern.
+* **Repeat tolerance.** With a repeat tolerance of one step, scans restarted
+  under noise that was within the model's budget. Repeats may now differ by
+  two steps.
+* **Delay moves over 64 codes.** A move of a UI and a quarter exceeded 64
+  codes. The pin bank splits every delay move into steps of at most 64 codes
+  over two words.
+* **UI of more than 63 codes.** At ff the line gives about 54 codes a UI near
+  code 50 and more near code 0, and seq rejected a UI over 63 codes. It now
+  takes up to 100, with the quarter-UI register widened to 5 bits.
+* **Final slot too short.** A full-scale VREF move leaves about 24 counted
+  words in a slot, so VREF-axis points never finished and every rescan
+  restarted (156 restarts). A point now ends at the slot's last counted word
+  when 32 words cannot be had.
+* **Lost rescan request.** A request that arrived while a scan finished was
+  cleared with that scan's pins. Pins owed again during a scan stay owed.
+* **VREF moved under user data.** A scan that ended after its slot wrote the
+  new VREF centre with traffic running (24 hits of the model's
+  vref_unsettled_user assertion in each scan-step case). The pin bank passes
+  a new data code to the live codes only inside a slot, from its fourth word
+  to SETTLE + 5 words before its end.
+* **No re-solve during a slow drift.** A probe round that moved a pin
+  re-probed at once, so the cursor refresh got few turns and no table was
+  re-solved during the ramp. Giving the refresh a turn after each moving
+  round was still too slow, and waiting four grants after every moving round
+  let the delay_end cases fall behind. The tracker now probes again at once
+  only when a pin moved the same way in two rounds running, otherwise after
+  four granted slots, and after eight when the round was clean.
+* **Reset fault not visible.** The first planted reset fault removed the PRBS
+  generator's reset, whose bits reach no output after reset. The fault now
+  removes the reset of gear84's word-phase toggle.
+* **Setup at −1.33 ns.** The control share missed 1 GHz at ss by 1.33 ns.
+  Registering the settle table, the VREF bound, the engine command, the
+  table write and several flags, and splitting each margin-scan pass into
+  four stages, brought it to −0.118 ns (``signoff/pending``).
+* **Control testbench start level.** The control testbench took a VREF's
+  start level from a ring slot that still held a word 512 words old, and
+  counted 503 unsettled uses that the logic did not make.
+
+Model
+-----
+
+* **Class handles per decision.** The first model reached every pin's
+  records through object handles at each decision and ran about four times
+  slower in Verilator. The per-UI state is now held in static arrays.
+* **Reset release on a clock edge.** Releasing rst_n on a clk edge raced the
+  logic's first word, and half a word went out with reset values. The bench
+  releases reset 100 ps after a clk edge.
+* **Scan check against a noise-free eye.** The check compared each noisy
+  verdict with the noise-free eye over the last 256 decisions and reported
+  3 steps on a synthetic typical file: the logic failed a point 3 VREF steps
+  inside the noise-free eye because the model's own noise had flipped
+  decisions there, and tracking points spread over several idle slots fell
+  outside that window. The model now marks decisions flipped by noise,
+  jitter or VREF settling, and the decisions the logic counted. A pass is
+  wrong if its newest 256 counted decisions hold a wrong one, and a fail is
+  wrong if none of its counted decisions is. The check then gives 1 step at
+  ss and tt.
+* **Eye dump at a probe code.** The eye dump and the step log took the live
+  delay code, which during tracking can be a probe code, and pin 0's end eye
+  at ss came out 64 ps off centre. Both now take the codes of the latest user
+  word.
+* **Applied jitter just under its floor.** With the generators set to
+  exactly 1.5 ps and 3 mV, the rms of what a long run applied came out at
+  1.4999 ps and 2.9998 mV. They are set to 1.55 ps and 3.1 mV.
+* **DAC settle from an absolute level.** The DAC kept the absolute level it
+  started from, so a supply step soon after a code change would have shown a
+  false unsettled VREF. It now keeps the distance from the code's level.
+
+Slicer offset bench
+-------------------
+
+* **First decision after the operating point.** The slicer's first decision
+  after the operating point was wrong on some seeds, because its latch
+  starts in either state. The bench drops the lead clock's decision.
+* **Time step.** A 4 ps maximum step moved the trip points by up to 6 mV, so
+  the trim decks run at 2 ps; a deck that stops with "timestep too small" is
+  run again at 1.5 ps and then 1 ps, and only that error is retried.
+* **Tie in the majority.** Two ones in four decisions must clear the trial
+  bit, as the logic's cursor_est does, or the search walks one code high on
+  a noisy trip.
+
+Characterisation
+----------------
+
+* **Offset decks at 0 °C found no operating point.** Gmin stepping, source
+  stepping and optran all failed at tt 0 °C, with a keeper's drain node
+  singular. The offset decks now carry rshunt = 1e12, and all three tt 0 °C
+  decks finish; the offsets at 25 °C are unchanged on every slicer.
+* **First clock edge off its curve.** In the ff lane the first slicer E
+  clock edge came 0.95 UI off the characterised curve, so the compare
+  failed. Edges are read from 1 ns after START.
+* **Delay line drops the strobe at wire 2.** At ss with doubled wire loads
+  the lane seed passes no clean edge at codes 120 and 127, and pin 5's seed
+  none at code 112. The nearest passing code's offset stands in, and the
+  lane prints how many pin clock codes passed (46 of 48 there). The circuit
+  is still to be mended (``dline_wire2_top_code``).
+* **Characterisation CPU.** One point at tt took 853 CPU-s. The strobe and
+  pin decks now run at a 2 ps maximum step (clock curve +0.34 to +1.16 ps,
+  under half a code), the VREF DACs in the clock decks are replaced by their
+  output resistance and decap (delays within 1e-5 ps), and the transmit deck
+  skips gmin stepping (waveforms identical). One point now takes 527 CPU-s.
+  A 4 ps transmit step moved the steps' edges by up to 21 mV and a 3 ps lane
+  step moved dq edges by up to 34 mV, so neither was taken.
 
 Lane bench
 ----------

@@ -172,3 +172,133 @@ Second reading
        pulse in flight.
      - ``benches/rx_dline.sp`` (in-flight edges off by up to 74 ps at tt, one
        dropped pulse at ss); lane characterisation at every corner
+
+Review of the first lane
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The lane's superposition predicted 386 mV at ss against 316 mV
+       measured (22%). Each clock's own instant, the strobe's coupled
+       pattern, neighbour crosstalk and measured code levels together give
+       317 mV.
+     - high
+     - The model evaluates each slicer at its own clock's delay, adds the
+       neighbours' and the strobe's coupled responses driven by the actual
+       data, and uses the measured code levels.
+     - ``model_agreement`` at tt, ss and ff (``lane``);
+       ``tests/test_model.py`` (neighbour coupling by side, eye height
+       against a hand superposition)
+   * - D2
+     - Neighbour crosstalk at ss costs 60 mV of eye and the strobe 16 mV,
+       against 60 mV budgeted for both.
+     - medium
+     - Crosstalk characterised per corner (each neighbour's coupled step
+       response) and driven by the neighbouring pins' data in the model.
+     - ``model_agreement`` at every corner; crosstalk per corner in the
+       datasheet
+   * - D3
+     - One delay code serves both slicer clocks, and at ss ck_o sat up to
+       12.4 ps from ck_e over eight seeds.
+     - medium
+     - The scan takes the best worse-of-two centre, each model pin carries
+       its own seed's split, and the 20-seed split is a datasheet figure.
+     - ``make strobe-seeds`` (20 seeds at ss, both wire loads);
+       ``tests/test_strobe_duty_seeds.py``; model pins with their own clock
+       offsets at three codes
+   * - D4
+     - The transmit blocks and the VREF DAC carried no mismatch.
+     - medium
+     - Seeded mismatch on tx_clkbuf, tx_ser4, tx_leg and rx_vref_dac in every
+       lane and block deck.
+     - ``tests/test_mismatch.py`` (transmit blocks and DAC carry mismatch,
+       each pin its own seed); lane at every corner
+   * - D5
+     - The driver is not linear at ss, and codes 6 and 7 sit 19 to 29 mV
+       above the sum of the bit pulses.
+     - medium
+     - The logic measures code levels 1 to 6; the solver and the model use
+       them.
+     - ``tests/test_solver.py`` (unequal levels pick another table);
+       ``tests/test_solver_rtl.py`` (the logic's solver on the same
+       levels); ``model_agreement`` at ss
+   * - D6
+     - The lane compare searched the record for a latency, so swapped
+       slicers or one extra UI still passed.
+     - medium
+     - The lane compares at the latency and slicer mapping that the logic
+       found, with preamble errors held to zero.
+     - ``tests/test_lane.py`` (swapped slicers fail, one UI of extra latency
+       fails, on recorded lanes too); lane at every corner
+   * - D7
+     - The lane's supplies are ideal.
+     - medium
+     - Package R and L and on-die decoupling for each supply in the lane
+       decks.
+     - not built (pending ``review_d7``)
+   * - D8
+     - Near and far crossings were paired by index, so the neighbours
+       launched one UI off the grid at ss.
+     - low
+     - Each far crossing is paired with the near crossing before it.
+     - ``tests/test_characterise.py`` (a flight longer than a UI, a far
+       record that misses its first crossing)
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - Codes 0 and 7 settle at the rails, outside the ladder, so their
+       search would end at a ladder end and stop power-up.
+     - high
+     - Codes 0 and 7 are the rails and are never searched; levels 1 to 6 are
+       measured.
+     - logic bench ``outer_levels`` case and power-up cases; PRBS rows at
+       tt, ss and ff
+   * - E2
+     - Five characterisation points a corner at the first lane's cost
+       exceeded the CI budget several times.
+     - high
+     - Three points a corner, transmitter and channel alone for the pulses,
+       per-seed effects from small decks, no result shared between benches.
+     - README CPU table from CI; CI wall time
+   * - E3
+     - A scan point of few decisions overstated the width, and a scan over
+       a supply step could read too wide or too narrow.
+     - high
+     - At least 256 decisions a slicer a point, interleaved edges with
+       repeated first points and a restart on disagreement, a 1-D re-centre
+       after a jump; only complete scans count, each point checked against
+       the eye at its instant.
+     - logic bench ``scan_step_start``, ``scan_step_middle`` and
+       ``scan_step_end``; ``model_scan_check``
+   * - E4
+     - The wire-2 section claimed every circuit row but held only the ss
+       lane and the delay line.
+     - low
+     - The rows held at wire 2 in CI are stated, and a make target records
+       every other margin at wire 2.
+     - datasheet wire-2 table at ss; the make target over tt, ss and ff is
+       not built (pending ``review_e4``)
+   * - E5
+     - The voltage budget's lines summed to 309 mV, not 316 mV.
+     - low
+     - Each line is one effect alone; together they give 317 mV.
+     - ``model_agreement`` at every corner

@@ -10,23 +10,23 @@ xbit5 d5 leg5 vdd vss rx_vref_dac_bit
 xbit6 d6 leg6 vdd vss rx_vref_dac_bit
 
 * R-2R LADDER
-* Every leg resistor is 2R less the switch on-resistance (about 520 ohm at tt),
+* Every leg resistor is 2R less the switch on-resistance (about 260 ohm at tt),
 * so the leg totals stay at 2R and the steps stay binary.
-rleg0 leg0 node0 {15.48k*rpass} ; 2R less the switch
-rleg1 leg1 node1 {15.48k*rpass} ; 2R less the switch
-rleg2 leg2 node2 {15.48k*rpass} ; 2R less the switch
-rleg3 leg3 node3 {15.48k*rpass} ; 2R less the switch
-rleg4 leg4 node4 {15.48k*rpass} ; 2R less the switch
-rleg5 leg5 node5 {15.48k*rpass} ; 2R less the switch
-rleg6 leg6 vref {15.48k*rpass} ; 2R less the switch
+rleg0 leg0 node0 {15.74k*rpass} ; 2R less the switch
+rleg1 leg1 node1 {15.74k*rpass} ; 2R less the switch
+rleg2 leg2 node2 {15.74k*rpass} ; 2R less the switch
+rleg3 leg3 node3 {15.74k*rpass} ; 2R less the switch
+rleg4 leg4 node4 {15.74k*rpass} ; 2R less the switch
+rleg5 leg5 node5 {15.74k*rpass} ; 2R less the switch
+rleg6 leg6 vref {15.74k*rpass} ; 2R less the switch
 rser1 node0 node1 {8k*rpass} ; R, sets 6.45 kohm at vref for the settling
 rser2 node1 node2 {8k*rpass} ; R
 rser3 node2 node3 {8k*rpass} ; R
 rser4 node3 node4 {8k*rpass} ; R
 rser5 node4 node5 {8k*rpass} ; R
 rser6 node5 vref {8k*rpass} ; R
-rterm node0 term {15.48k*rpass} ; 2R less the switch
-nterm term vdd vss vss nmos_lvt nfin=10 l=20n ; same on-resistance as a switch at 0
+rterm node0 term {15.74k*rpass} ; 2R less the switch
+nterm term vdd vss vss nmos_lvt nfin=20 l=20n ; same on-resistance as a switch at 0
 
 * RANGE RESISTORS
 * These pull the 0 to 127/128 vdd ladder output into 0.1 to 0.9 vdd in steps of 0.8 vdd/127.
@@ -57,7 +57,7 @@ cw_term term vss {0.15f*wire*cpass}
 .subckt rx_vref_dac_bit d leg vdd vss
 nbuf_p d_b d vdd vdd pmos_lvt nfin=1 l=20n ; static code, minimum
 nbuf_n d_b d vss vss nmos_lvt nfin=1 l=20n ; static code, minimum
-nsw_p leg d_b vdd vdd pmos_lvt nfin=14 l=20n ; 520 ohm at tt, within 45 ohm of nsw_n at every corner
-nsw_n leg d_b vss vss nmos_lvt nfin=10 l=20n ; 520 ohm at tt
+nsw_p leg d_b vdd vdd pmos_lvt nfin=28 l=20n ; 260 ohm at tt, within 45 ohm of nsw_n at every corner
+nsw_n leg d_b vss vss nmos_lvt nfin=20 l=20n ; 260 ohm at tt
 cw_d_b d_b vss {0.15f*wire*cpass}
 .ends rx_vref_dac_bit

@@ -1,19 +1,23 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from desmo import lane, measure
+from desmo import characterise as ch
+from desmo import lane, measure, params
 
 UI = lane.UI
+PS = ch.PS
+CASES = Path(__file__).resolve().parent / "cases"
 
 
+# TABLE AND CODES
 def test_table_index_order():
     # only the entry for b[n+1]=1, b[n]=0, b[n-1]=1, b[n-2]=1 (index 11) is 5
     table = np.zeros(16, dtype=int)
     table[11] = 5
     bits = np.array([1, 1, 0, 1, 0])
-    codes = lane.table_codes(table, bits)
-    # n=2: b[n+1]=1, b[n]=0, b[n-1]=1, b[n-2]=1
-    assert list(codes) == [0, 0, 5, 0, 0]
+    assert list(lane.table_codes(table, bits)) == [0, 0, 5, 0, 0]
 
 
 def test_two_level_table_gives_the_bits():
@@ -22,108 +26,207 @@ def test_two_level_table_gives_the_bits():
     assert np.array_equal(lane.table_codes(table, bits), 7 * bits)
 
 
-def test_code_bits_and_words():
-    bits = lane.code_bits([0, 1, 6, 7, 4])
+def test_code_bits_words_and_pwl():
+    bits = ch.code_bits([0, 1, 6, 7, 4])
     assert bits.tolist() == [[0, 1, 0, 1, 0], [0, 0, 1, 1, 0], [0, 0, 1, 1, 1]]
-    assert lane.words([1, 0, 0, 1, 1]).tolist() == [[1, 0, 0, 1], [1, 0, 0, 0]]
+    assert ch.words([1, 0, 0, 1, 1]).tolist() == [[1, 0, 0, 1], [1, 0, 0, 0]]
     with pytest.raises(ValueError):
-        lane.code_bits([8])
-
-
-def test_dac_code():
-    assert lane.dac_code(0.1 * 0.7, 0.7) == 0
-    assert lane.dac_code(0.9 * 0.7, 0.7) == 127
-    step = lane.dac_step(0.7)
-    assert step == pytest.approx(4.41e-3, abs=0.01e-3)
-    assert lane.dac_code(0.07 + 64 * step, 0.7) == 64
-    assert lane.dac_code(0.07 + 65.3 * step, 0.7) == 65
-    assert lane.dac_code(2.0, 0.7) == 127
-
-
-def test_pwl_levels():
-    text = lane.pwl([1e-9, 2e-9], [0, 0.7, 0.7], 20e-12)
+        ch.code_bits([8])
+    text = ch.pwl([1e-9, 2e-9], [0, 0.7, 0.7], 20e-12)
     assert text.split() == ["0.0000e+00", "0", "1.0000e-09", "0", "1.0200e-09", "0.7"]
 
 
-def test_cursors_and_superposition():
-    grid = np.arange(-UI, 12 * UI, 1e-12)
-    pulse = np.zeros(grid.shape)
-    for k, value in ((-1, 0.01), (0, 0.08), (1, 0.02), (2, -0.005)):
-        pulse[np.abs(grid - (60e-12 + k * UI)) < 0.5e-12] = value
-    assert lane.cursors(grid, pulse, 60e-12) == pytest.approx([0.01, 0.08, 0.02, -0.005])
-    codes = np.array([0, 7, 0, 0, 1, 0])
-    levels = lane.superpose(grid, [pulse, 2 * pulse, 4 * pulse], codes, 60e-12, taps=range(-1, 3))
-    expect = np.convolve(codes, [0.01, 0.08, 0.02, -0.005])[1:7]
-    assert levels == pytest.approx(expect)
-    assert lane.two_level_opening(grid, pulse, 60e-12, taps=range(-1, 3)) == pytest.approx(
-        7 * (0.08 - 0.035))
+def test_neighbours_launch_on_the_grid():
+    text = ch.neighbour_sources([0, 1, 1, 0], [1, 1, 0, 0], 280e-12, 0.7)
+    a = text.splitlines()[0].split("pwl(")[1].rstrip(")").split()
+    # UI 1 of neighbour a rises with its edge centred 280 ps + 1 UI after grid time 0
+    assert float(a[2]) + 10e-12 == pytest.approx(280e-12 + UI)
 
 
-def test_delay_per_code_takes_the_last_clean_edge():
-    strobe = np.arange(10) * 250e-12
-    delays = np.array([300, 300, 300, 300, 310, 310, 310, 310, 321, 321]) * 1e-12
-    clock = strobe + delays
-    changes = np.array([0, 1000, 2000, 2600]) * 1e-12
-    assert lane.delay_per_code(strobe, clock, changes, 100e-12) == pytest.approx(
-        [300e-12, 310e-12, 321e-12])
+# POINT PARAMETERS
+def ideal_record(delay_ps=100.0, tau_ps=1.0):
+    """Steps that jump to L(c) = c/7 vdd delay_ps after launch, a sine strobe pattern."""
+    record = {"vdd": 0.7}
+    tau = np.arange(params.STEP_PS)
+    for code in range(1, 8):
+        record[f"step_{code}"] = 100.0 * code * (tau >= delay_ps)
+    record["strobe"] = 10.0 * np.sin(2 * np.pi * np.arange(params.STROBE_PS) / params.STROBE_PS)
+    record["clock_e"] = 95.0 + 2.8 * np.array(params.CLOCK_CODES)
+    record["clock_o"] = record["clock_e"] + 4.0
+    record["pin0.offset_e"] = np.array([-3.0, -4.0, -5.0])
+    record["pin0.offset_o"] = np.array([10.0, 12.0, 14.0])
+    record["dac"] = 70.0 + 560.0 * np.arange(128) / 127
+    return record
 
 
-def test_delay_per_code_survives_a_lost_edge_over_a_period():
-    # delays beyond one strobe period, and the edge in flight at the second change is lost
-    strobe = np.arange(16) * 250e-12
-    delays = np.where(np.arange(16) < 8, 380e-12, 392e-12)
-    clock = np.delete(strobe + delays, 7)
-    changes = np.array([0, 2000, 3900]) * 1e-12
-    assert lane.delay_per_code(strobe, clock, changes, 100e-12) == pytest.approx(
-        [380e-12, 392e-12])
+def test_channel_level_superposes_steps_and_pattern():
+    channel = lane.Channel(ideal_record())
+    codes = np.array([0, 7, 3, 3, 0, 5])
+    instants = np.arange(6) * UI + 160e-12      # 60 ps after each UI's step arrives
+    pattern = 0.01 * np.sin(2 * np.pi * np.mod(instants, 250e-12) / 250e-12)
+    assert channel.level(codes, instants) == pytest.approx(0.1 * codes + pattern, abs=1e-9)
+    late = np.array([30 * UI + 160e-12])
+    long_codes = np.concatenate((codes, np.full(30, 2)))
+    assert channel.level(long_codes, late) == pytest.approx([0.2 + pattern[0]], abs=1e-9)
 
 
-def test_delay_per_code_rejects_bad_order_and_empty_hold():
-    strobe = np.arange(4) * 250e-12
-    with pytest.raises(measure.MeasureError):
-        lane.delay_per_code(strobe, strobe - 1e-12, [0, 1e-9], 0)
-    with pytest.raises(measure.MeasureError):
-        lane.delay_per_code(strobe, strobe + 900e-12, [0, 1e-9], 0)
+def test_vref_code_counts_the_slicer_offset():
+    channel = lane.Channel(ideal_record())
+    step = 0.56 / 127
+    assert channel.vref_code("e", 0.07 + 64 * step - 0.004) == 64
+    assert channel.vref_code("o", 0.07 + 64 * step + 0.012) == 64
+    assert channel.vref_code("o", 0.07 + 64 * step) == 61
 
 
-def test_choose_delay_code_middle_ui():
-    delays = (100 + 2.0 * np.arange(128)) * 1e-12       # 100 to 354 ps
-    code, target = lane.choose_delay_code(delays, 60e-12)
-    assert target == pytest.approx(60e-12 + UI)          # 185 ps, nearest the middle (227 ps)
-    assert delays[code] == pytest.approx(186e-12, abs=1.1e-12)
-
-
-def test_periodic_part_removes_a_steady_pattern_only():
-    t = np.arange(0, 6e-9, 0.25e-12)
-    pattern = 0.02 * np.sin(2 * np.pi * 4e9 * (t - 0.1e-9))
-    pulse = np.where((t > 4e-9) & (t < 4.125e-9), 0.08, 0.0)
-    bins, profile = lane.periodic_part(t, pattern + pulse, 0.1e-9, 250e-12, t < 3e-9)
-    clean = pattern + pulse - lane.periodic_at(t, 0.1e-9, 250e-12, bins, profile)
-    assert np.abs(clean[t < 3.9e-9]).max() < 0.0005
-    assert clean[(t > 4.01e-9) & (t < 4.11e-9)] == pytest.approx(0.08, abs=0.0005)
-    assert lane.periodic_at([0.1e-9 + 62.5e-12], 0.1e-9, 250e-12, bins, profile)[0] == pytest.approx(
-        0.02, abs=0.0005)
-    with pytest.raises(measure.MeasureError):
-        lane.periodic_part(t, pattern, 0.0, 250e-12, t < 0.1e-9)
-
-
-def test_choose_delay_code_balances_both_clocks():
+def test_choose_delay_code_middle_ui_and_both_clocks():
     rising = (100 + 2.0 * np.arange(128)) * 1e-12
-    falling = rising + 6e-12                            # falling edges 6 ps slower
+    code, target = lane.choose_delay_code(rising, 60e-12)
+    assert target == pytest.approx(60e-12 + UI)
+    assert rising[code] == pytest.approx(186e-12, abs=1.1e-12)
+    falling = rising + 6e-12
     code, target = lane.choose_delay_code([rising, falling], 60e-12)
-    assert target == pytest.approx(185e-12)
-    assert rising[code] == pytest.approx(182e-12, abs=1.1e-12)   # each clock 3 ps off
+    assert rising[code] == pytest.approx(182e-12, abs=1.1e-12)
     code, _ = lane.choose_delay_code([falling, rising], 60e-12)
     assert falling[code] == pytest.approx(188e-12, abs=1.1e-12)
 
 
-def test_delay_per_code_marks_a_code_that_stops_the_strobe():
-    strobe = np.arange(16) * 250e-12
-    clock = strobe[:8] + 300e-12                        # the clock stops after the first hold
-    changes = np.array([0, 2000, 3900]) * 1e-12
+# STROBE EDGES
+def test_lane_decisions_leave_out_the_startup_edges():
+    # slicer E clocks at 2 m UI + 300 ps, with a stray edge before the strobe path settles
+    vdd = 0.7
+    t = np.arange(0, 4e-9, 0.25e-12)
+    grid = t - ch.START
+    phase = np.mod(grid - 300e-12, 2 * UI)
+    clock_e = np.where((grid > 0) & (phase < UI), vdd, 0.0)
+    clock_e[(grid > 120e-12) & (grid < 160e-12)] = vdd
+    clock_o = np.where((grid > 0) & (np.mod(grid - 425e-12, 2 * UI) < UI), vdd, 0.0)
+    data = {"v(xslice.xrx.ck_e)": clock_e, "v(xslice.xrx.ck_o)": clock_o,
+            "v(q_e)": np.full(t.shape, vdd), "v(qb_e)": np.zeros(t.shape),
+            "v(q_o)": np.zeros(t.shape), "v(qb_o)": np.full(t.shape, vdd)}
+    edges, decisions = lane.lane_decisions(t, data, vdd)
+    assert edges["e"][0] == pytest.approx(1050e-12, abs=0.5e-12)
+    assert np.diff(edges["e"]) == pytest.approx(2 * UI, abs=0.5e-12)
+    assert edges["o"][0] == pytest.approx(1175e-12, abs=0.5e-12)
+    assert set(decisions["e"]) == {1} and set(decisions["o"]) == {0}
+
+
+def test_strobe_edges_by_the_lane_clock_curve():
+    curve = (95.0 + 2.8 * np.array(params.CLOCK_CODES)) * 1e-12
+    delay = 95e-12 + 2.8e-12 * 70
+    m, residual = lane.strobe_edges(np.array([4, 6, 10]) * UI + delay + 3e-12, "e", curve, 70)
+    assert list(m) == [4, 6, 10] and residual == pytest.approx(3e-12)
+    m, _ = lane.strobe_edges(np.array([5, 9]) * UI + delay - 2e-12, "o", curve, 70)
+    assert list(m) == [5, 9]
     with pytest.raises(measure.MeasureError):
-        lane.delay_per_code(strobe, clock, changes, 100e-12)
-    delays = lane.delay_per_code(strobe, clock, changes, 100e-12, strict=False)
-    assert delays[0] == pytest.approx(300e-12) and np.isnan(delays[1])
-    code, _ = lane.choose_delay_code([[300e-12, np.nan]], 50e-12)
-    assert code == 0
+        lane.strobe_edges(np.array([5]) * UI + delay, "e", curve, 70)
+    with pytest.raises(measure.MeasureError):
+        lane.strobe_edges(np.array([4]) * UI + delay + 40e-12, "e", curve, 70)
+
+
+# COMPARE
+def synthetic():
+    return lane.read_record(CASES / "lane_record_synthetic.txt")
+
+
+def test_compare_of_a_clean_lane():
+    result = lane.compare_record(synthetic())
+    assert result["errors"] == 0 and result["preamble_errors"] == 0 and result["bits"] == 127
+    assert result["residual_e"] <= 2.0e-12 + 1e-15
+    first, last = lane.compared_window()
+    bits = synthetic()["bits"]
+    assert np.array_equal(result["window_bits"], bits[first:last + 1])
+
+
+def test_compare_counts_compared_errors_and_undecided_bits():
+    record = synthetic()
+    k = int(record["latency"][0]) - 8 * lane.D_BENCH
+    first, _ = lane.compared_window()
+    for ui, value in ((first + 3, None), (first + 50, -1)):
+        m = ui + k
+        side = "e" if m % 2 == 0 else "o"
+        index = np.flatnonzero(np.rint((record[f"edges_{side}"] - np.interp(
+            70, params.CLOCK_CODES, record[f"clock_{side}"])) / 125) == m)[0]
+        record[f"decisions_{side}"][index] = 1 - record[f"decisions_{side}"][index] if value is None else value
+    assert lane.compare_record(record)["errors"] == 2
+
+
+def test_d6_swapped_slicers_fail():
+    with pytest.raises(measure.MeasureError):
+        lane.compare_record(synthetic(), swap=True)
+
+
+@pytest.mark.parametrize("shift", [1, -1])
+def test_d6_one_ui_of_extra_latency_fails(shift):
+    with pytest.raises(measure.MeasureError):
+        lane.compare_record(synthetic(), extra_latency=shift)
+
+
+def test_compare_fails_on_a_missing_decision_or_a_short_record():
+    record = synthetic()
+    record["edges_e"] = record["edges_e"][:40]
+    record["decisions_e"] = record["decisions_e"][:40]
+    with pytest.raises(measure.MeasureError):
+        lane.compare_record(record)
+    record = synthetic()
+    record["bits"] = record["bits"][:100]
+    with pytest.raises(measure.MeasureError):
+        lane.compare_record(record)
+
+
+def test_garbled_lane_record_fails(tmp_path):
+    text = (CASES / "lane_record_synthetic.txt").read_text().splitlines()
+    bad = tmp_path / "bad.txt"
+    bad.write_text("\n".join([text[0]] + [line for line in text[1:] if not line.startswith("latency")]) + "\n")
+    with pytest.raises(params.ParamsError):
+        lane.read_record(bad)
+    bad.write_text("\n".join(text[1:]) + "\n")
+    with pytest.raises(params.ParamsError):
+        lane.read_record(bad)
+
+
+RECORDED = sorted(path for path in CASES.glob("lane_record_*.txt") if "synthetic" not in path.name)
+
+
+@pytest.mark.parametrize("path", RECORDED, ids=[path.stem for path in RECORDED])
+def test_d6_on_recorded_lanes(path):
+    record = lane.read_record(path)
+    assert lane.compare_record(record)["preamble_errors"] == 0
+    with pytest.raises(measure.MeasureError):
+        lane.compare_record(record, swap=True)
+    with pytest.raises(measure.MeasureError):
+        lane.compare_record(record, extra_latency=1)
+
+
+def test_standin_training_on_an_ideal_channel():
+    record = ideal_record(delay_ps=100.0)
+    record["clock_o"] = record["clock_e"] + 2.0
+    bits = lane.lane_bits()
+    training = lane.standin_training(record, bits)
+    assert training["trainer"] == "standin"
+    assert list(training["table"]) == list(np.where(np.arange(16) & 4, 7, 0))
+    # decision m samples UI n = m - (L - 8 D_BENCH), here inside UI n's settled span
+    k = training["latency"] - 8 * lane.D_BENCH
+    sample = np.interp(training["delay"], params.CLOCK_CODES, record["clock_e"]) + k * 125.0
+    assert 100.0 < sample < 225.0
+    assert k != 0
+    # both slicers at mid-swing, their offsets taken out
+    step = 560.0 / 127
+    assert 70 + training["vref_e"] * step + record["pin0.offset_e"][1] == pytest.approx(350, abs=12)
+    assert 70 + training["vref_o"] * step + record["pin0.offset_o"][1] == pytest.approx(350, abs=12)
+
+
+def test_training_read_from_the_model_bench(monkeypatch, tmp_path):
+    from desmo import model
+    figures = {"train.trained": 1.0, "train.pin0.table": "0,1,0,0,7,7,6,7", "train.pin0.delay": 78.0,
+               "train.pin0.vref_e": 66.0, "train.pin0.vref_o": 65.0, "train.pin0.latency": 30.0}
+    monkeypatch.setattr(model, "run", lambda mode, params_file, cwd=None: dict(figures))
+    training = lane.model_training(tmp_path / "p.params", tmp_path)
+    assert list(training["table"]) == [0, 1, 0, 0, 7, 7, 6, 7, 0, 1, 0, 0, 7, 7, 6, 7]
+    assert (training["delay"], training["vref_e"], training["vref_o"], training["latency"]) == (78, 66, 65, 30)
+    figures["train.trained"] = 0.0
+    with pytest.raises(measure.MeasureError):
+        lane.model_training(tmp_path / "p.params", tmp_path)
+    figures["train.trained"] = 1.0
+    figures["train.pin0.table"] = "0,1,0"
+    with pytest.raises(measure.MeasureError):
+        lane.model_training(tmp_path / "p.params", tmp_path)

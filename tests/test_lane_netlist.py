@@ -2,8 +2,7 @@ import re
 
 import numpy as np
 
-import corner
-from desmo import measure, mismatch
+from desmo import characterise, lane, mismatch
 
 IP_ELEMENTS = "nrcx"              # transistors, passives, instances
 BENCH_ELEMENTS = "vrcx"
@@ -11,11 +10,10 @@ SUPPLIES = {"vtx", "vrx"}
 
 
 def lane_text(tmp_path):
-    lane = corner.local_corner("tt", None, tmp_path)
-    bits = measure.prbs7(corner.DATA_SEED, corner.LEAD_UI + corner.PREAMBLE + corner.COMPARED)
+    point = characterise.points_of(characterise.local_setup("tt", None, tmp_path), 1)[0]
     table = np.array([7 if (index >> 2) & 1 else 0 for index in range(16)])
-    codes = {"delay": 64, "vref_e": 64, "vref_o": 64}
-    return lane.deck("lane", *corner.lane_deck(lane, table, codes, 1e-9, bits))
+    training = {"delay": 64, "vref_e": 64, "vref_o": 64}
+    return lane.lane_job(point, table, training, 80e-12, lane.lane_bits()).text
 
 
 def faults(text):
@@ -67,3 +65,9 @@ def test_check_sees_a_planted_amplifier_and_a_bare_source(tmp_path):
     assert any("eplant" in fault for fault in faults(planted))
     bare = re.sub(r"^rck0 ck0_s ck0 50$", "", text, count=1, flags=re.M)
     assert any("vck0" in fault for fault in faults(bare))
+
+
+def test_lane_skips_gmin_stepping_only(tmp_path):
+    text = lane_text(tmp_path)
+    assert [line for line in text.splitlines() if line.startswith("optran")] == ["optran 1 0 1 10p 20n 0"]
+    assert "\n.options klu\n" in text

@@ -55,32 +55,6 @@ def test_decisions_edge_outside_fails():
         measure.decisions(t, t, t, [9.5], 1.0, 0.7)
 
 
-# COMPARE
-def test_compare_counts_errors_after_preamble_only():
-    sent = measure.prbs7(count=143)
-    received = np.concatenate(([0, 1, 1], sent))
-    received[3 + 2] ^= 1                     # preamble error: not counted
-    received[3 + 20] ^= 1                    # two compared errors
-    received[3 + 100] = -1
-    result = measure.compare(received, sent, 16, 127, range(8))
-    assert result["latency"] == 3
-    assert result["errors"] == 2
-    assert result["preamble_errors"] == 1
-    assert result["bits"] == 127
-
-
-def test_compare_inverted_stream_is_all_errors():
-    sent = measure.prbs7(count=143)
-    result = measure.compare(1 - sent, sent, 16, 127, range(1))
-    assert result["errors"] == int(np.sum(sent[16:] == sent[16:]))
-
-
-def test_compare_short_record_fails():
-    sent = measure.prbs7(count=143)
-    with pytest.raises(measure.MeasureError):
-        measure.compare(sent[:100], sent, 16, 127, range(4))
-
-
 # EYE
 def test_eye_height_known_levels_both_orders():
     bits = [0, 1, 0, 1, 1, 0]

@@ -14,13 +14,13 @@ ndown y a vss vss nmos_lvt nfin=2 l=20n
 x1 a b vdd vss inv
 ntail b a vss vss nmos_lvt nfin=1 l=20n
 .ends
-.subckt tx_leg a y vdd vss
+.subckt plain_buffer a y vdd vss
 nplain y a vss vss nmos_lvt nfin=1 l=20n
 .ends
 .subckt desmo_rx a y z vdd vss
 xslicer_e a y vdd vss rx_slicer
 xslicer_o a z vdd vss rx_slicer
-xleg a q vdd vss tx_leg
+xbuffer a q vdd vss plain_buffer
 .ends
 """
 
@@ -77,3 +77,36 @@ def test_existing_delvtrand_is_replaced_and_deck_order_kept():
 def test_unterminated_subckt_fails():
     with pytest.raises(ValueError):
         mismatch.apply("title\n.subckt rx_slicer a y\nx1 a y inv\n.end\n", 1)
+
+
+def test_transmit_blocks_and_dac_carry_mismatch():
+    for block in ("tx_clkbuf", "tx_ser4", "tx_leg", "rx_vref_dac"):
+        assert block in mismatch.BLOCKS
+    deck = "lane\n" + CELLS.replace("plain_buffer", "tx_leg") + "xrx a y z vdd 0 desmo_rx\n.end\n"
+    assert ("tx_leg__xrx_xbuffer", "nplain") in drawn(mismatch.apply(deck, 3))
+
+
+PINS = "pins\n" + CELLS + "".join(f"xpin{pin} a y{pin} z{pin} vdd 0 desmo_rx\n" for pin in range(3)) + ".end\n"
+
+
+def test_pins_draw_their_own_seeds_and_pin_zero_draws_the_lane_seed():
+    lane = drawn(mismatch.apply("lane\n" + CELLS + "xrx a y z vdd 0 desmo_rx\n.end\n", 1))
+    pins = drawn(mismatch.apply(PINS, 99, seeds={"xpin0": 1, "xpin1": 2, "xpin2": 3}))
+    for device in ("nup", "ndown"):
+        assert pins[("inv__xpin0_xslicer_e_x1", device)] == lane[("inv__xrx_xslicer_e_x1", device)]
+    assert pins[("rx_slicer__xpin0_xslicer_o", "ntail")] == lane[("rx_slicer__xrx_xslicer_o", "ntail")]
+    other = drawn(mismatch.apply("lane\n" + CELLS + "xrx a y z vdd 0 desmo_rx\n.end\n", 2))
+    assert pins[("rx_slicer__xpin1_xslicer_e", "ntail")] == other[("rx_slicer__xrx_xslicer_e", "ntail")]
+    assert pins[("rx_slicer__xpin1_xslicer_e", "ntail")] != pins[("rx_slicer__xpin2_xslicer_e", "ntail")]
+
+
+def test_unseeded_pins_take_the_deck_seed():
+    pins = drawn(mismatch.apply(PINS, 2, seeds={"xpin0": 1}))
+    alone = drawn(mismatch.apply(PINS, 2))
+    assert pins[("rx_slicer__xpin1_xslicer_e", "ntail")] == alone[("rx_slicer__xpin1_xslicer_e", "ntail")]
+    assert pins[("rx_slicer__xpin0_xslicer_e", "ntail")] != alone[("rx_slicer__xpin0_xslicer_e", "ntail")]
+
+
+def test_seed_for_a_missing_instance_fails():
+    with pytest.raises(ValueError):
+        mismatch.apply(PINS, 1, seeds={"xpin9": 10})

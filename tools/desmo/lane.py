@@ -1,11 +1,29 @@
+import json
+import shlex
+import sys
+from pathlib import Path
+
 import numpy as np
 
-from . import measure, solver
+from . import characterise as ch
+from . import measure, params, solver
+from .characterise import PS, START, STROBE_PERIOD, UI, WORD
 
-UI = 125e-12
-WORD = 4 * UI
-STROBE_PERIOD = 2 * UI
-CODES = 128
+D_BENCH = 4                      # words from a decision to rx_dec
+DATA_SEED = 0x7f                 # PRBS7 seeds of data and neighbours
+NEIGHBOUR_SEEDS = (0x15, 0x4b)
+PREAMBLE = 16
+COMPARED = 127
+LEAD_UI = 24                     # PRBS ahead of the preamble
+TAIL_UI = 4                      # post-cursors of the last compared UI
+DECISION_READ = 0.8 * STROBE_PERIOD
+# The ff lane's first slicer E clock edge came 0.95 UI off its curve, while the
+# strobe path was still leaving its operating point, so edges are read from 1 ns on.
+STARTUP = 8 * UI
+EDGE_TOLERANCE = UI / 4          # a lane clock edge this far from its curve fails the map
+LANE_PROBES = ("v(dq_rx)", "v(xslice.xrx.ck_e)", "v(xslice.xrx.ck_o)",
+               "v(q_e)", "v(qb_e)", "v(q_o)", "v(qb_o)", "i(vtx)", "i(vrx)",
+               "v(vdd_tx)", "v(vdd_rx)")
 
 
 # TABLE AND CODES
@@ -18,90 +36,78 @@ def table_codes(table, bits):
     return table[index]
 
 
-def code_bits(codes):
-    """Code bits (b0, b1, b2) of each UI, array (3, n)."""
-    codes = np.asarray(codes)
-    if codes.min() < 0 or codes.max() > 7:
-        raise ValueError("driver codes are 0..7")
-    return np.array([(codes >> bit) & 1 for bit in range(3)])
+def lane_bits():
+    return measure.prbs7(DATA_SEED, LEAD_UI + PREAMBLE + COMPARED + TAIL_UI)
 
 
-def words(bits_of_ui):
-    """Serialiser words: UI 4k+m goes to input m of word k; pads the tail with zeros."""
-    bits = np.asarray(bits_of_ui)
-    count = -(-bits.size // 4)
-    return np.concatenate((bits, np.zeros(4 * count - bits.size, dtype=int))).reshape(count, 4)
+def neighbour_bits(count):
+    return [measure.prbs7(seed, count) for seed in NEIGHBOUR_SEEDS]
 
 
-def dac_code(level, vdd):
-    """Nominal VREF code for a level: 0.1 vdd + code * 0.8 vdd / 127."""
-    return int(np.clip(np.rint((level / vdd - 0.1) * 127 / 0.8), 0, CODES - 1))
+def compared_window():
+    """First and last UI (grid index) of the compared bits."""
+    return LEAD_UI + PREAMBLE, LEAD_UI + PREAMBLE + COMPARED - 1
 
 
-def dac_step(vdd):
-    return 0.8 * vdd / 127
+# POINT PARAMETERS IN SI UNITS
+class Channel:
+    """Pin 0's records of one point as the model reads them, in volts and seconds."""
+
+    def __init__(self, record):
+        self.vdd = float(record["vdd"])
+        self.steps = np.vstack([np.zeros(params.STEP_PS)]
+                               + [1e-3 * np.asarray(record[f"step_{code}"]) for code in range(1, 8)])
+        self.pattern = 1e-3 * np.asarray(record["strobe"])
+        self.curves = {side: 1e-12 * np.asarray(record[f"clock_{side}"]) for side in ("e", "o")}
+        self.offsets = {side: 1e-3 * np.asarray(record[f"pin0.offset_{side}"]) for side in ("e", "o")}
+        self.dac = 1e-3 * np.asarray(record["dac"])
+
+    def clock(self, side, code):
+        return float(np.interp(code, params.CLOCK_CODES, self.curves[side]))
+
+    def clock_table(self):
+        """Both clocks at every code, shape (2, 128)."""
+        codes = np.arange(ch.CODES)
+        return np.array([np.interp(codes, params.CLOCK_CODES, self.curves[side]) for side in ("e", "o")])
+
+    def step(self, code, tau):
+        tau = np.asarray(tau, dtype=float)
+        grid = np.arange(params.STEP_PS) * PS
+        return np.where(tau < 0, 0.0, np.interp(tau, grid, self.steps[code]))
+
+    def level(self, codes, instants):
+        """dq at each grid instant: the code steps superposed, plus the strobe pattern."""
+        codes = np.asarray(codes)
+        previous = np.concatenate(([0], codes[:-1]))
+        out = np.interp(np.mod(instants, STROBE_PERIOD), np.arange(params.STROBE_PS) * PS,
+                        self.pattern, period=STROBE_PERIOD)
+        for index, instant in enumerate(np.atleast_1d(instants)):
+            n = np.arange(codes.size)
+            tau = instant - n * UI
+            settled = tau >= params.STEP_PS * PS
+            last = np.flatnonzero(settled)
+            value = self.steps[codes[last[-1]], -1] if last.size else 0.0
+            live = (~settled) & (tau >= 0)
+            value += np.sum(self.step_many(codes[live], tau[live]) - self.step_many(previous[live], tau[live]))
+            out[index] += value
+        return out
+
+    def step_many(self, codes, tau):
+        index = np.clip(np.rint(tau / PS).astype(int), 0, params.STEP_PS - 1)
+        return self.steps[codes, index]
+
+    def vref_code(self, side, level):
+        """VREF code whose level, with the slicer's offset there, is nearest the target."""
+        shares = np.array(params.OFFSET_LEVELS) * self.vdd
+        trips = self.dac + np.interp(self.dac, shares, self.offsets[side])
+        return int(np.argmin(np.abs(trips - level)))
 
 
-# STIMULI
-def pwl(times, values, edge):
-    """PWL text for a level sequence that changes at the given times with linear edges."""
-    points = [(0.0, values[0])]
-    for time, previous, value in zip(times, values[:-1], values[1:]):
-        if value != previous:
-            points += [(time, previous), (time + edge, value)]
-    return " ".join(f"{t:.4e} {v:.6g}" for t, v in points)
-
-
-def clock_source(name, node, delay, vdd, resistance=50, edge=20e-12):
-    """A 2 GHz phase through its source resistance; edge is 10-90%."""
-    full = edge / 0.8
-    return (f"v{name} {name}_s 0 pulse(0 {vdd} {delay:.4e} {full:.4e} {full:.4e} "
-            f"{WORD / 2 - full:.4e} {WORD:.4e})\n"
-            f"r{name} {name}_s {node} {resistance}\n")
-
-
-# PULSE RESPONSES AND CURSORS
-def periodic_part(t, v, origin, period, window, resolution=1e-12):
-    """Mean of v at each phase of a period, from the samples inside window."""
-    bins = np.arange(int(round(period / resolution))) * resolution
-    index = np.minimum((np.mod(t[window] - origin, period) / resolution).astype(int), bins.size - 1)
-    counts = np.bincount(index, minlength=bins.size)
-    if np.any(counts == 0):
-        raise measure.MeasureError("window too short for every phase of the period")
-    return bins, np.bincount(index, weights=v[window], minlength=bins.size) / counts
-
-
-def periodic_at(times, origin, period, bins, profile):
-    return np.interp(np.mod(np.asarray(times) - origin, period), bins, profile, period=period)
-
-
-def pulse_response(t, v, start, baseline, length):
-    """v after a UI start, baseline removed, on a grid of 1 ps from -UI to length."""
-    grid = np.arange(-UI, length, 1e-12)
-    return grid, np.interp(start + grid, t, v) - baseline
-
-
-def cursors(grid, pulse, phase, taps=(-1, 0, 1, 2)):
-    """h[k] = p(phase + k UI), phase taken from the UI start."""
-    return np.array([np.interp(phase + k * UI, grid, pulse) for k in taps])
-
-
-def two_level_opening(grid, pulse, phase, taps=range(-1, 12)):
-    """Worst-case opening of a full-swing two-level signal at a phase (per code unit x 7)."""
-    h = cursors(grid, pulse, phase, taps)
-    main = h[list(taps).index(0)]
-    return 7 * (main - np.sum(np.abs(np.delete(h, list(taps).index(0)))))
-
-
-def table_opening(grid, pulse, table, phase, tail=12):
-    """Worst-case opening of a table at a phase: four taps exactly, later taps at their worst."""
-    h = cursors(grid, pulse, phase, range(-1, tail))
-    return solver.openings(table, np.tile(h[:4], (3, 1)))[1] - 7 * np.sum(np.abs(h[4:]))
-
-
-def eye_centre(grid, pulse, table, resolution=1e-12):
+# STAND-IN TRAINING
+def eye_centre(grid, pulse, table, resolution=PS):
     """Middle of the phase span, around the tallest point, where the table's eye is open."""
-    phases = np.arange(-UI / 2, 1.5 * UI, resolution)
+    peak = grid[int(np.argmax(pulse))]
+    phases = np.arange(peak - UI, peak + UI, resolution)
     opening = np.array([table_opening(grid, pulse, table, phase) for phase in phases])
     best = int(np.argmax(opening))
     if opening[best] <= 0:
@@ -114,67 +120,312 @@ def eye_centre(grid, pulse, table, resolution=1e-12):
     return 0.5 * (phases[left] + phases[right])
 
 
-def superpose(grid, pulses, codes, phase, taps=range(-1, 12)):
-    """Level at the phase of each UI, from per-bit pulse responses and the driver codes."""
-    bits = code_bits(codes)
-    taps = list(taps)
-    levels = np.zeros(len(codes))
-    for bit, pulse in enumerate(pulses):
-        h = cursors(grid, pulse, phase, taps)
-        for k, weight in zip(taps, h):
-            shifted = np.zeros(len(codes))
-            if k >= 0:
-                shifted[k:] = bits[bit][:len(codes) - k]
-            else:
-                shifted[:k] = bits[bit][-k:]
-            levels += weight * shifted
-    return levels
+def cursors(grid, pulse, phase, taps=(-1, 0, 1, 2)):
+    """h[k] = p(phase + k UI), phase taken from the UI's grid time."""
+    return np.array([np.interp(phase + k * UI, grid, pulse) for k in taps])
 
 
-# STROBE PATH DELAY
-def delay_per_code(strobe_rise, clock_rise, changes, settle, strict=True):
-    """Delay of an edge that entered after each code change and left before the next.
-
-    strobe_rise and clock_rise are the rising crossings at the line's input and
-    at the slicer clock. The first hold must start with the strobe, so its
-    first edge is clean; after that each edge is paired by continuity, because
-    an edge in flight at a code change can be lost or split. A code that
-    passes no clean edge fails, or with strict=False gets NaN.
-    """
-    strobe_rise = np.asarray(strobe_rise)
-    clock_rise = np.asarray(clock_rise)
-    later = clock_rise[clock_rise > strobe_rise[0]] if strobe_rise.size else clock_rise[:0]
-    if later.size == 0:
-        raise measure.MeasureError("no strobe or clock edges")
-    if np.any(clock_rise < strobe_rise[0]):
-        raise measure.MeasureError("clock edge ahead of the first strobe edge")
-    expected = later[0] - strobe_rise[0]
-    out = []
-    for begin, end in zip(changes[:-1], changes[1:]):
-        found = None
-        for edge in strobe_rise[(strobe_rise > begin + settle) & (strobe_rise < end)][::-1]:
-            clock = clock_rise[np.argmin(np.abs(clock_rise - edge - expected))]
-            if abs(clock - edge - expected) < STROBE_PERIOD / 2 and clock < end:
-                found = clock - edge
-                break
-        if found is None and strict:
-            raise measure.MeasureError(f"no clean edge in the hold from {begin:.3e} s")
-        out.append(np.nan if found is None else found)
-        expected = expected if found is None else found
-    return np.array(out)
+def table_opening(grid, pulse, table, phase, tail=12):
+    """Worst-case opening of a table at a phase: four taps exactly, later taps at their worst."""
+    h = cursors(grid, pulse, phase, range(-1, tail))
+    return solver.openings(table, np.tile(h[:4], (3, 1)))[1] - 7 * np.sum(np.abs(h[4:]))
 
 
 def choose_delay_code(delays, target_phase):
-    """Code that puts both slicer clocks nearest phase + m UI, m nearest the middle of the range.
+    """Code that puts both slicer clocks nearest phase + k UI, k nearest the middle of the range.
 
-    delays holds one row a slicer clock, each clock timed from its own strobe edge;
-    a code that does not pass the strobe is NaN and never chosen.
+    delays holds one row a slicer clock at every code, each from its own strobe edge.
     """
     delays = np.atleast_2d(delays)
     middle = 0.5 * (np.nanmin(delays[0]) + np.nanmax(delays[0]))
-    m = np.rint((middle - target_phase) / UI)
-    target = target_phase + m * UI
+    k = np.rint((middle - target_phase) / UI)
+    target = target_phase + k * UI
     error = np.abs(delays - target).max(axis=0)
     if np.all(np.isnan(error)):
         raise measure.MeasureError("no delay code passes the strobe")
     return int(np.nanargmin(error)), float(target)
+
+
+def standin_training(record, bits):
+    """Pin 0's codes from the reference solver and the characterisation, in place of the logic.
+
+    As the first lane did: centre on the two-level eye of the code-7 step,
+    cursors at the centre and a quarter UI either side, the reference direct
+    search with equal code steps, the delay code that puts both clocks at the
+    centre in the middle UI of the line's range, and each slicer's VREF at the
+    middle of its own predicted eye, offset included.
+    """
+    channel = Channel(record)
+    grid = np.arange(-UI, 12 * UI, PS)
+    pulse = (channel.step(7, grid) - channel.step(7, grid - UI)) / 7
+    clocks = channel.clock_table()
+    step_ps = np.ptp(clocks[0]) / (ch.CODES - 1)
+
+    centre = eye_centre(grid, pulse, solver.two_level_table())
+    for _ in range(2):
+        rows = np.array([cursors(grid, pulse, centre + shift) for shift in (-UI / 4, 0.0, UI / 4)])
+        table = np.asarray(solver.solve(rows).table)
+        moved = eye_centre(grid, pulse, table)
+        if abs(moved - centre) <= 2 * step_ps:
+            break
+        centre = moved
+
+    # decision m samples UI n = m + k at m UI + C(code) = n UI + centre
+    delay, target = choose_delay_code(clocks, centre)
+    k = int(np.rint((target - centre) / UI))
+    codes = table_codes(table, bits)
+    first, last = compared_window()
+    window = np.arange(first - PREAMBLE, last + 1)
+    vref = {}
+    for side, parity in (("e", 0), ("o", 1)):
+        uis = window[(window - k) % 2 == parity]
+        instants = (uis - k) * UI + clocks[0 if side == "e" else 1][delay]
+        levels = channel.level(codes, instants)
+        ones, zeros = levels[bits[uis] == 1].min(), levels[bits[uis] == 0].max()
+        vref[side] = channel.vref_code(side, 0.5 * (ones + zeros))
+    return {"table": table, "delay": delay, "vref_e": vref["e"], "vref_o": vref["o"],
+            "latency": 8 * D_BENCH - k, "trainer": "standin"}
+
+
+# TRAINING ON THE MODEL
+def model_training(params_file, folder):
+    from . import model
+    figures = model.run("train", params_file, cwd=folder)
+    if figures.get("train.trained") != 1:
+        raise measure.MeasureError("the logic did not finish power-up training on the model")
+    free = [int(value) for value in str(figures["train.pin0.table"]).split(",")]
+    if len(free) != 8:
+        raise measure.MeasureError("train.pin0.table does not hold eight entries")
+    table = np.concatenate((free, 7 - np.array(free[::-1])))
+    return {"table": table, "delay": int(figures["train.pin0.delay"]),
+            "vref_e": int(figures["train.pin0.vref_e"]), "vref_o": int(figures["train.pin0.vref_o"]),
+            "latency": int(figures["train.pin0.latency"]), "trainer": "model"}
+
+
+def model_built():
+    try:
+        from . import model
+    except ImportError:
+        return False
+    return Path(model.BINARY).exists()
+
+
+# LANE DECK
+def slice_and_channel():
+    words_in = " ".join(f"b{bit}w{slot}" for bit in range(3) for slot in range(4))
+    codes = " ".join(f"{name}{bit}" for name in ("dl", "ve", "vo") for bit in range(7))
+    return (f"xslice ck0 ck90 ck180 ck270 {words_in}"
+            f" dq_tx dqs_t_tx dqs_c_tx dq_rx dqs_t_rx dqs_c_rx {codes}"
+            " q_e qb_e q_o qb_o vdd_tx vdd_rx 0 desmo_slice\n"
+            + ch.channel() + "cq_e q_e 0 1f\ncqb_e qb_e 0 1f\ncq_o q_o 0 1f\ncqb_o qb_o 0 1f\n")
+
+
+def lane_job(point, table, training, launch, bits):
+    vdd = point.vdd
+    codes = table_codes(table, bits)
+    neighbours = neighbour_bits(len(bits))
+    body = (ch.supplies(vdd) + ch.clock_sources(vdd) + ch.word_sources(codes, vdd)
+            + slice_and_channel()
+            + ch.neighbour_sources(neighbours[0], neighbours[1], START + launch, vdd)
+            + ch.code_sources("dl", training["delay"], vdd)
+            + ch.code_sources("ve", training["vref_e"], vdd)
+            + ch.code_sources("vo", training["vref_o"], vdd))
+    tstop = START + WORD * (len(codes) / 4 + 2)
+    return ch.Job(point, "lane", point.deck("lane", body, ch.transient(tstop), LANE_PROBES, gmin=False),
+                  LANE_PROBES, tstop)
+
+
+# DECISIONS AND COMPARE
+def strobe_edges(edges, side, curve, code):
+    """Strobe edge m of each slicer clock edge (grid seconds), by the lane's own clock curve.
+
+    Slicer E takes even m and slicer O odd m; an edge that maps to the other
+    slicer's parity, or lies more than a quarter UI from its curve, fails.
+    """
+    parity = 0 if side == "e" else 1
+    delay = float(np.interp(code, params.CLOCK_CODES, curve))
+    position = (np.asarray(edges, dtype=float) - delay) / UI
+    m = np.rint(position).astype(int)
+    residual = (position - m) * UI
+    if np.any(m % 2 != parity):
+        raise measure.MeasureError(f"a clock {side} edge maps to a strobe edge of the other slicer")
+    if np.any(np.abs(residual) > EDGE_TOLERANCE):
+        raise measure.MeasureError(f"a clock {side} edge lies {1e12 * np.abs(residual).max():.1f} ps "
+                                   "from its curve")
+    return m, residual
+
+
+def compare(edges, decisions, curves, code, latency, bits, lead=LEAD_UI, preamble=PREAMBLE,
+            compared=COMPARED):
+    """Decision m against bits[m + 8 D_BENCH - L], with the preamble held to zero errors.
+
+    edges and decisions: per slicer ("e", "o"), edges in grid seconds. An
+    undecided bit counts as an error. Returns the error counts, the instants
+    and bits of the compared UIs, and each slicer's worst distance from its
+    clock curve.
+    """
+    bits = np.asarray(bits)
+    by_ui, residuals = {}, {}
+    for side in ("e", "o"):
+        m, residual = strobe_edges(edges[side], side, curves[side], code)
+        residuals[side] = float(np.abs(residual).max()) if residual.size else 0.0
+        for index, edge in enumerate(m):
+            n = edge + 8 * D_BENCH - latency
+            if n in by_ui:
+                raise measure.MeasureError(f"two clock edges map to UI {n}")
+            by_ui[n] = (edges[side][index], decisions[side][index], side)
+    wanted = range(lead, lead + preamble + compared)
+    missing = [n for n in wanted if n not in by_ui]
+    if missing or lead + preamble + compared > bits.size:
+        raise measure.MeasureError(f"no decision for UI {missing[0] if missing else bits.size}")
+    preamble_errors = sum(by_ui[n][1] != bits[n] for n in range(lead, lead + preamble))
+    window = range(lead + preamble, lead + preamble + compared)
+    errors = sum(by_ui[n][1] != bits[n] for n in window)
+    result = {"errors": int(errors), "bits": compared, "preamble_errors": int(preamble_errors),
+              "instants": np.array([by_ui[n][0] for n in window]), "window_bits": bits[list(window)],
+              "residual_e": residuals["e"], "residual_o": residuals["o"]}
+    if preamble_errors:
+        raise measure.MeasureError(f"{preamble_errors} preamble errors: latency or slicer map is wrong")
+    return result
+
+
+def lane_decisions(t, data, vdd):
+    """Clock edges (grid seconds) and decisions of each slicer, from STARTUP on."""
+    edges, decisions = {}, {}
+    for side in ("e", "o"):
+        clock = measure.crossings(t, data[f"v(xslice.xrx.ck_{side})"], vdd / 2)
+        clock = clock[(clock > START + STARTUP) & (clock < t[-1] - STROBE_PERIOD)]
+        decisions[side] = measure.decisions(t, data[f"v(q_{side})"], data[f"v(qb_{side})"], clock,
+                                            DECISION_READ, vdd)
+        edges[side] = clock - START
+    return edges, decisions
+
+
+def lane_figures(t, data, vdd, result):
+    instants = result["instants"] + START
+    bits = result["window_bits"]
+    dq = data["v(dq_rx)"]
+    height = measure.eye_height(t, dq, instants, bits)
+    width = measure.eye_width(t, dq, instants, bits, UI)
+    energy = measure.energy_per_bit(t, [(data["v(vdd_tx)"], data["i(vtx)"]),
+                                        (data["v(vdd_rx)"], data["i(vrx)"])],
+                                    instants[0] - UI / 2, instants[-1] + UI / 2, COMPARED)
+    return {"prbs7_errors": result["errors"], "prbs7_bits": result["bits"],
+            "eye_height_mv": 1e3 * height, "eye_width_ui": width, "energy_pj_per_bit": 1e12 * energy}
+
+
+# LANE RECORDS
+def record_of(curves, training, edges, decisions, bits):
+    """What the compare reads, in the parameter file's units (ps)."""
+    out = {"clock_e": 1e12 * np.asarray(curves["e"]), "clock_o": 1e12 * np.asarray(curves["o"]),
+           "delay": training["delay"], "latency": training["latency"], "bits": bits}
+    for side in ("e", "o"):
+        out[f"edges_{side}"] = 1e12 * np.asarray(edges[side])
+        out[f"decisions_{side}"] = decisions[side]
+    return out
+
+
+def write_record(path, command, record):
+    lines = [f"{params.GENERATED}{command}"]
+    for name, values in record.items():
+        values = np.atleast_1d(np.asarray(values, dtype=float))
+        lines.append(" ".join([name, str(values.size)] + [f"{value:.4f}".rstrip("0").rstrip(".")
+                                                           for value in values]))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_record(path):
+    values = params.read_records(path)
+    needed = ("clock_e", "clock_o", "delay", "latency", "bits",
+              "edges_e", "decisions_e", "edges_o", "decisions_o")
+    missing = [name for name in needed if name not in values]
+    if missing:
+        raise params.ParamsError(f"{path}: missing {', '.join(missing)}")
+    return values
+
+
+def compare_record(record, swap=False, extra_latency=0):
+    """The compare on a stored lane record; swap and extra_latency plant the D6 faults."""
+    sides = ("o", "e") if swap else ("e", "o")
+    edges = {side: 1e-12 * record[f"edges_{source}"] for side, source in zip(("e", "o"), sides)}
+    decisions = {side: record[f"decisions_{source}"].astype(int) for side, source in zip(("e", "o"), sides)}
+    curves = {side: 1e-12 * record[f"clock_{side}"] for side in ("e", "o")}
+    return compare(edges, decisions, curves, int(record["delay"][0]),
+                   int(record["latency"][0]) + extra_latency, record["bits"].astype(int))
+
+
+# FLOW
+def run(setup, command, runner=None, log=print, standin=False):
+    """Characterise one point, train, run the transistor lane, and compare with the model."""
+    folder = setup.run_dir
+    point = ch.points_of(setup, 1)
+    (record, details), = ch.characterise(point, runner, log)
+    params_file = folder / "model.params"
+    params.write(params_file, command, setup.name, setup.vdd, [record])
+
+    bits = lane_bits()
+    if standin or not model_built():
+        training = standin_training(record, bits)
+    else:
+        training = model_training(params_file, folder)
+    log(f"trained by {training['trainer']}: delay {training['delay']}, vref {training['vref_e']}"
+        f" {training['vref_o']}, latency {training['latency']}, table {[int(code) for code in training['table']]}")
+
+    job = lane_job(point[0], training["table"], training, details["launch_ps"] * PS, bits)
+    runner_own = runner is None
+    runner = runner or ch.Runner()
+    try:
+        runner.finish(job, runner.submit(job))
+    finally:
+        if runner_own:
+            runner.close()
+    log(f"lane {job.cpu:.0f} CPU-s")
+    t, data = ch.waveforms(job)
+    edges, decisions = lane_decisions(t, data, point[0].vdd)
+    curves = {side: 1e-12 * np.asarray(record[f"clock_{side}"]) for side in ("e", "o")}
+    lane_record = record_of(curves, training, edges, decisions, bits)
+    write_record(folder / "lane_record.txt", command, lane_record)
+    result = compare(edges, decisions, curves, training["delay"], training["latency"], bits)
+    figures = lane_figures(t, data, point[0].vdd, result)
+    figures.update({"preamble_errors": result["preamble_errors"], "latency_ui": training["latency"],
+                    "delay_code": training["delay"], "vref_code_e": training["vref_e"],
+                    "vref_code_o": training["vref_o"], "logic_trained": int(training["trainer"] == "model"),
+                    "clock_residual_e_ps": 1e12 * result["residual_e"],
+                    "clock_residual_o_ps": 1e12 * result["residual_o"],
+                    "delay_codes_passing": details["codes_passing"],
+                    "pin_clock_codes_passing": details["pin_codes_passing"],
+                    "characterise_cpu_s": sum(details["cpu"].values()), "lane_cpu_s": job.cpu})
+
+    # without the model's figure the agreement row fails; the lane's own rows stand
+    if model_built():
+        try:
+            figures["model_eye_error_pct"] = model_error(params_file, folder, training, bits,
+                                                         figures["eye_height_mv"])
+        except (OSError, ValueError, KeyError, RuntimeError) as error:
+            log(f"model compare failed, lane.model_eye_error_pct not printed: {error}")
+    else:
+        log("no model bench built: lane.model_eye_error_pct not printed")
+    # beside lane.dat, for tools/plot_eye.py
+    (job.point.folder / job.name / "lane.json").write_text(json.dumps(
+        {"training": {key: (np.asarray(value).tolist() if key == "table" else value)
+                      for key, value in training.items()},
+         "figures": figures, "cpu": details["cpu"],
+         "eye": {"instants": (result["instants"] + START).tolist(), "bits": result["window_bits"].tolist()}},
+        indent=1, default=float))
+    return figures
+
+
+def model_error(params_file, folder, training, bits, lane_height):
+    from . import model
+    stimulus = folder / "compare.stim"
+    nbr_a, nbr_b = neighbour_bits(len(bits))
+    model.write_stimulus(stimulus, table_codes(training["table"], bits), nbr_a, nbr_b,
+                         training["delay"], training["vref_e"], training["vref_o"],
+                         list(compared_window()), latency=training["latency"], bits=bits)
+    figures = model.compare(params_file, stimulus, cwd=folder)
+    height = float(figures["compare.eye_height_mv"])
+    return 100 * abs(height - lane_height) / lane_height
+
+
+def command_line():
+    return " ".join(shlex.quote(word) for word in ["tools/corner.py"] + sys.argv[1:])

@@ -38,6 +38,23 @@ def crossings(t, v, level, rising=True):
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
+def pair_crossings(near, far):
+    """Each far-end crossing with the near-end crossing just before it, as rows (near, far).
+
+    A far crossing with no near crossing before it is left out. Two far
+    crossings after one near crossing mean that an edge was lost on the way.
+    """
+    near = np.sort(np.asarray(near, dtype=float))
+    far = np.sort(np.asarray(far, dtype=float))
+    if near.size == 0 or far.size == 0:
+        raise MeasureError("no crossings to pair")
+    index = np.searchsorted(near, far, side="right") - 1
+    keep = index >= 0
+    if np.any(np.diff(index[keep]) == 0):
+        raise MeasureError("two far-end crossings follow one near-end crossing")
+    return np.stack([near[index[keep]], far[keep]], axis=1)
+
+
 def decisions(t, q, qb, edges, delay, vdd):
     """Slicer decisions read `delay` after each clock edge: 1, 0, or -1 where undecided."""
     t, q = _waveform(t, q)
@@ -49,35 +66,6 @@ def decisions(t, q, qb, edges, delay, vdd):
     out = np.where(difference > 0, 1, 0)
     out[np.abs(difference) < 0.5 * vdd] = -1
     return out
-
-
-def align(received, sent, preamble, search):
-    """Latency (in bits) that best matches the preamble; the compared bits play no part."""
-    received = np.asarray(received)
-    sent = np.asarray(sent)
-    best, best_errors = None, None
-    for latency in search:
-        if latency < 0 or latency + preamble > received.size:
-            continue
-        errors = int(np.sum(received[latency:latency + preamble] != sent[:preamble]))
-        if best_errors is None or errors < best_errors:
-            best, best_errors = latency, errors
-    if best is None:
-        raise MeasureError("no latency in the search range fits the record")
-    return best, best_errors
-
-
-def compare(received, sent, preamble, compared, search):
-    """Errors in the compared bits after the preamble; an undecided bit counts as an error."""
-    latency, preamble_errors = align(received, sent, preamble, search)
-    received = np.asarray(received)
-    sent = np.asarray(sent)
-    if preamble + compared > sent.size or latency + preamble + compared > received.size:
-        raise MeasureError("record shorter than preamble and compared bits")
-    window = received[latency + preamble:latency + preamble + compared]
-    errors = int(np.sum(window != sent[preamble:preamble + compared]))
-    return {"errors": errors, "bits": compared, "latency": latency,
-            "preamble_errors": preamble_errors}
 
 
 def eye_height(t, v, instants, bits):

@@ -3,7 +3,8 @@ import re
 
 import numpy as np
 
-BLOCKS = ("rx_strobe", "rx_dline", "rx_ckgen", "rx_slicer")
+BLOCKS = ("rx_strobe", "rx_dline", "rx_ckgen", "rx_slicer",
+          "tx_clkbuf", "tx_ser4", "tx_leg", "rx_vref_dac")
 SIGMA_V = 0.015
 
 
@@ -57,15 +58,18 @@ def _child(line):
     return words[plain[-1]].lower(), plain[-1]
 
 
-def apply(text, seed, blocks=BLOCKS, sigma=SIGMA_V):
+def apply(text, seed, blocks=BLOCKS, sigma=SIGMA_V, seeds=None):
     """Deck text with every mismatched block instance made private.
 
     Each transistor below a block instance gets delvtrand drawn from the seed
     and its path below that instance (xslicer_e.nin_p), so a block deck that
-    names its instance as the lane does sees the same devices.
+    names its instance as the lane does sees the same devices. seeds maps a
+    top-level instance to the seed of everything below it, so one deck can
+    hold several pins; other instances draw from seed.
     """
     subckts, top = _parse(text)
     blocks = tuple(b.lower() for b in blocks)
+    seeds = {name.lower(): value for name, value in (seeds or {}).items()}
     holds = {}
 
     def holds_block(name):
@@ -76,14 +80,15 @@ def apply(text, seed, blocks=BLOCKS, sigma=SIGMA_V):
         return holds[name]
 
     copies = []
+    seeded = set()
 
-    def rewrite(lines, path, key):
+    def rewrite(lines, path, key, draw_seed):
         out = []
         for line in lines:
             code = _code(line)
             name = code.split()[0].lower() if code.split() else ""
             if key is not None and name.startswith("n"):
-                value = draw(seed, f"{key}.{name}", sigma)
+                value = draw(draw_seed, f"{key}.{name}", sigma)
                 code = re.sub(r"\s+delvtrand\s*=\s*\S+", "", code, flags=re.IGNORECASE)
                 out.append(f"{code.rstrip()} delvtrand={value:.6e}")
                 continue
@@ -91,8 +96,12 @@ def apply(text, seed, blocks=BLOCKS, sigma=SIGMA_V):
                 child, where = _child(line)
                 if child in subckts and (key is not None or holds_block(child)):
                     inner = f"{key}.{name}" if key is not None else (name if child in blocks else None)
+                    own_seed = draw_seed
+                    if not path and name in seeds:
+                        own_seed = seeds[name]
+                        seeded.add(name)
                     copy = f"{child}__{'_'.join(path + [name])}"
-                    make_copy(child, copy, path + [name], inner)
+                    make_copy(child, copy, path + [name], inner, own_seed)
                     words = code.split()
                     words[where] = copy
                     out.append(" ".join(words))
@@ -100,14 +109,17 @@ def apply(text, seed, blocks=BLOCKS, sigma=SIGMA_V):
             out.append(line)
         return out
 
-    def make_copy(child, copy, path, key):
+    def make_copy(child, copy, path, key, draw_seed):
         body = subckts[child]
         header = body[0].split()
         header[1] = copy
-        inner = rewrite(body[1:-1], path, key)
+        inner = rewrite(body[1:-1], path, key, draw_seed)
         copies.extend([" ".join(header)] + inner + [f".ends {copy}"])
 
-    new_top = rewrite(top, [], None)
+    new_top = rewrite(top, [], None, seed)
+    missing = sorted(set(seeds) - seeded)
+    if missing:
+        raise ValueError(f"seeded instances hold no mismatched block: {', '.join(missing)}")
     originals = [line for body in subckts.values() for line in body]
     end = [i for i, line in enumerate(new_top) if line.strip().lower() == ".end"]
     cut = end[-1] if end else len(new_top)

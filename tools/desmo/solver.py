@@ -11,17 +11,34 @@ PHASES = ("early", "centre", "late")
 CENTRE = 1
 TAPS = (-1, 0, 1, 2)
 MAX_SWEEPS = 4
+FLOOR_NUM = 38                  # floor is 38/256 of the centre swing
+LINEAR_LEVELS = tuple(range(CODES))
 MICROVOLT = 1e-6
+
+# Port widths of the logic's solver
+CURSOR_BITS = 8
+LEVEL_BITS = 12
+FLOOR_BITS = 8
+
+# int64 sums stay exact below this size of a cursor times a level
+LARGEST_PRODUCT = 1 << 56
+
+
+@dataclass(frozen=True)
+class Inputs:
+    cursors: np.ndarray         # p[phase][tap], integers
+    levels: np.ndarray          # L[0..7], integers in the cursors' frame
+    floor_num: int              # floor = (floor_num * centre swing) >> 8
 
 
 @dataclass(frozen=True)
 class Solution:
     table: np.ndarray           # 16 codes
-    openings: np.ndarray        # volts at early, centre, late
-    key: tuple                  # outer capped, centre (uV), minus table swing
-    floor: float                # volts
+    openings: np.ndarray        # early, centre, late
+    key: tuple                  # outer capped, centre, minus table swing
+    floor: int
     sweeps: int                 # sweeps run from the winning start
-    start: int                  # index of the winning start
+    start: int                  # index of the winning start, -1 for the fallback
     candidates: int             # tables scored over all starts
 
 
@@ -42,6 +59,11 @@ def pattern_indices():
     return np.stack([table_index(*bits[:, tap + 1:tap + 5].T) for tap in TAPS], axis=1)
 
 
+def one_indices():
+    """Table indices of the 64 patterns with b[n] = 1, in pattern order."""
+    return pattern_indices()[patterns()[:, 2] == 1]
+
+
 def symmetric_table(free):
     free = np.asarray(free)
     return np.concatenate([free, TOP - free[..., ::-1]], axis=-1)
@@ -57,6 +79,10 @@ def deemphasis_table(step):
     bit = (index >> 2) & 1
     repeated = bit == ((index >> 1) & 1)
     return TOP * bit + step * repeated * (1 - 2 * bit)
+
+
+def start_tables():
+    return [two_level_table()] + [deemphasis_table(step) for step in (1, 2, 3)]
 
 
 def table_swing(table):
@@ -93,7 +119,58 @@ def check_symmetric(table):
     return table
 
 
-# EYE
+def _whole(values, name, shape):
+    values = np.asarray(values)
+    if values.shape != shape:
+        raise ValueError(f"{name} must have shape {shape}, not {values.shape}")
+    if values.dtype.kind not in "iu":
+        if values.dtype.kind != "f" or not np.isfinite(values).all() or not np.array_equal(values, np.round(values)):
+            raise ValueError(f"{name} must be integers")
+    return values.astype(np.int64)
+
+
+def inputs(cursors, levels=LINEAR_LEVELS, floor_num=FLOOR_NUM):
+    """Checked integer inputs of one pin."""
+    cursors = _whole(cursors, "cursors", (len(PHASES), len(TAPS)))
+    levels = _whole(levels, "levels", (CODES,))
+    if not isinstance(floor_num, (int, np.integer)) or not 0 <= floor_num < 1 << FLOOR_BITS:
+        raise ValueError("floor_num must be an integer in 0..255")
+    if np.abs(cursors).max(initial=0) * np.abs(levels).max(initial=0) >= LARGEST_PRODUCT:
+        raise ValueError("cursors and levels too large for exact sums")
+    return Inputs(cursors=cursors, levels=levels, floor_num=int(floor_num))
+
+
+def from_volts(cursors, floor_num=FLOOR_NUM):
+    """Integer inputs from cursors in volts per code step: microvolts on linear levels."""
+    cursors = check_cursors(cursors)
+    steps = np.rint(cursors / MICROVOLT).astype(np.int64)
+    if steps[CENTRE].sum() <= 0:
+        raise ValueError("the centre cursors give no swing")
+    return inputs(steps, LINEAR_LEVELS, floor_num)
+
+
+def port_fields(pin):
+    """Port values of the logic's solver for one pin's inputs (unsigned words)."""
+    def pack(values, bits):
+        low, high = -(1 << bits - 1), (1 << bits - 1) - 1
+        if values.min() < low or values.max() > high:
+            raise ValueError(f"values outside a signed {bits}-bit port: {values.tolist()}")
+        return sum((int(value) & ((1 << bits) - 1)) << (bits * number)
+                   for number, value in enumerate(values.ravel()))
+    return {"cursors": pack(pin.cursors, CURSOR_BITS), "levels": pack(pin.levels, LEVEL_BITS),
+            "floor_num": pin.floor_num}
+
+
+def table_word(table):
+    """Free entries packed three bits each, entry 0 lowest."""
+    return sum(int(code) << (3 * entry) for entry, code in enumerate(check_symmetric(table)[:FREE]))
+
+
+def table_from_word(word):
+    return symmetric_table(np.array([(word >> (3 * entry)) & 7 for entry in range(FREE)]))
+
+
+# EYE ON LINEAR LEVELS (volts)
 
 def samples(table, cursors):
     """Sampled signal of every pattern at every phase, shape (3, 128), in volts."""
@@ -121,56 +198,57 @@ def channel_swing(cursors):
 # SCORING
 
 class _Scorer:
-    """Lexicographic key of symmetric tables, given by their eight free entries."""
+    """Keys of symmetric tables, given by their eight free entries."""
 
-    def __init__(self, cursors, floor_fraction):
-        if not 0.0 <= floor_fraction <= 1.0:
-            raise ValueError("floor_fraction must lie in 0..1")
+    def __init__(self, pin):
+        self.cursors = pin.cursors
+        levels = pin.levels
+        rails = levels[0] + levels[TOP]
+        self.levels = levels
+        self.mirror = rails - levels[::-1]                # M[c] = L[0] + L[7] - L[7 - c]
+        self.rails = self.cursors.sum(axis=1) * rails
+        self.total = self.cursors.sum(axis=1) * (levels[TOP] - levels[0])
+        self.floor = (pin.floor_num * int(self.total[CENTRE])) >> 8
+        self.indices = one_indices()
+        self.base = int(self.openings(two_level_table()[None, :FREE])[0, CENTRE])
 
-        # Keys are kept in whole microvolts so that equal openings tie exactly,
-        # as they will in the logic.
-        steps = np.rint(check_cursors(cursors) / MICROVOLT).astype(np.int64)
-        self.total = TOP * steps.sum(axis=1)
-        if self.total[CENTRE] <= 0:
-            raise ValueError("the centre cursors give no swing")
-        self.floor = int(round(floor_fraction * self.total[CENTRE]))
-
-        # Symmetric tables mirror every zero pattern onto a one pattern, so the
-        # opening is twice the lowest one less the full swing and only the 64
-        # patterns with b[n] = 1 are scored.
-        indices = pattern_indices()[patterns()[:, 2] == 1]
-        upper = indices >= FREE
-        entry = np.where(upper, ENTRIES - 1 - indices, indices)
-        sign = np.where(upper, -1, 1)
-        select = (entry[:, :, None] == np.arange(FREE)) * sign[:, :, None]
-        self.weights = np.einsum("ptj,ft->fpj", select, steps)
-        self.offset = TOP * np.einsum("pt,ft->fp", upper, steps)
-
-        self.base = self.openings(two_level_table()[None, :FREE])[0, CENTRE]
+    def _lowest(self, tables, levels):
+        signal = np.einsum("fk,nqk->nfq", self.cursors, levels[tables[:, self.indices]])
+        return signal.min(axis=2)
 
     def openings(self, free):
-        lowest = (np.einsum("fpj,nj->nfp", self.weights, free) + self.offset).min(axis=2)
-        return 2 * lowest - self.total
+        tables = symmetric_table(np.asarray(free))
+        return self._lowest(tables, self.levels) + self._lowest(tables, self.mirror) - self.rails
 
     def keys(self, free):
         opening = self.openings(free)
         outer = np.minimum(np.minimum(opening[:, 0], opening[:, 2]), self.floor)
-        swing = np.abs(2 * free - TOP).sum(axis=1)
+        swing = np.abs(2 * np.asarray(free) - TOP).sum(axis=1)
         return np.stack([outer, opening[:, CENTRE], -swing], axis=1)
 
     def best(self, free):
-        """Best feasible key and its row, or None when every row falls below the two-level centre."""
+        """Best feasible key and its row (ties to the later row), or None when none is feasible."""
         keys = self.keys(free)
-        feasible = np.flatnonzero(keys[:, 1] >= self.base)
-        if feasible.size == 0:
-            return None, None
-        row = feasible[np.lexsort(keys[feasible].T[::-1])[-1]]
-        return tuple(int(value) for value in keys[row]), row
+        best, row = None, None
+        for number, key in enumerate(keys):
+            key = tuple(int(value) for value in key)
+            if key[1] >= self.base and (best is None or key >= best):
+                best, row = key, number
+        return best, row
 
 
-def table_key(table, cursors, floor_fraction=0.15):
-    scorer = _Scorer(cursors, floor_fraction)
+def level_openings(table, pin):
+    """Openings at early, centre and late of a symmetric table, exact integers."""
+    return _Scorer(pin).openings(check_symmetric(table)[None, :FREE])[0]
+
+
+def table_key(table, pin):
+    scorer = _Scorer(pin)
     return tuple(int(value) for value in scorer.keys(check_symmetric(table)[None, :FREE])[0])
+
+
+def base_opening(pin):
+    return _Scorer(pin).base
 
 
 # SEARCH
@@ -206,13 +284,7 @@ def _descend(scorer, free, max_sweeps):
     return key, free, sweeps, candidates
 
 
-def _solution(scorer, free, key, cursors, **details):
-    table = symmetric_table(free)
-    return Solution(table=table, openings=openings(table, cursors), key=key,
-                    floor=scorer.floor * MICROVOLT, **details)
-
-
-def solve(cursors, floor_fraction=0.15, starts=None):
+def search(pin, starts=None):
     """Coordinate direct search over the symmetric table, run from each start table.
 
     Tables are ranked by the worst outer opening capped at the floor, then the
@@ -221,10 +293,9 @@ def solve(cursors, floor_fraction=0.15, starts=None):
     direct search of "Model Predictive Control Equalization for High-Speed IO
     Links" (chapter 5) with the extra sampling phases of its section 4.6.
     """
-    cursors = check_cursors(cursors)
-    scorer = _Scorer(cursors, floor_fraction)
+    scorer = _Scorer(pin)
     if starts is None:
-        starts = [two_level_table()] + [deemphasis_table(step) for step in (1, 2, 3)]
+        starts = start_tables()
 
     best = None
     candidates = 0
@@ -234,47 +305,77 @@ def solve(cursors, floor_fraction=0.15, starts=None):
         if key is not None and (best is None or key > best[0]):
             best = (key, free, sweeps, number)
 
-    # Starts given by the caller may all lie below the two-level centre
+    # A warm start below the two-level centre may find nothing feasible
     if best is None:
         free = two_level_table()[:FREE]
         best = (scorer.best(free[None])[0], free, 0, -1)
     key, free, sweeps, number = best
-    return _solution(scorer, free, key, cursors, sweeps=sweeps, start=number, candidates=candidates)
+    return Solution(table=symmetric_table(free), openings=scorer.openings(free[None])[0], key=key,
+                    floor=scorer.floor, sweeps=sweeps, start=number, candidates=candidates)
 
 
-def exhaustive_search(cursors, floor_fraction=0.15):
+def exhaustive_search(pin):
     """Best key over all 8**8 symmetric tables."""
-    cursors = check_cursors(cursors)
-    scorer = _Scorer(cursors, floor_fraction)
-
-    # Split the free entries into halves of four, so every table's signal is
-    # the sum of one row from each half.
+    scorer = _Scorer(pin)
     half = np.array(list(itertools.product(range(CODES), repeat=FREE // 2)))
-    low = np.einsum("fpj,nj->fnp", scorer.weights[:, :, :FREE // 2], half)
-    high = np.einsum("fpj,nj->fnp", scorer.weights[:, :, FREE // 2:], half) + scorer.offset[:, None, :]
     half_swing = np.abs(2 * half - TOP).sum(axis=1)
 
+    # Each pattern's signal is a sum of one term per free entry, so every
+    # table's signal is the sum of one row from each half of the entries.
+    indices = scorer.indices
+    sides = []
+    for levels in (scorer.levels, scorer.mirror):
+        terms = []
+        for entries in (range(FREE // 2), range(FREE // 2, FREE)):
+            part = np.zeros((len(half), len(PHASES), len(indices)), dtype=np.int64)
+            for column, entry in enumerate(entries):
+                direct = (indices == entry).astype(np.int64)
+                mirrored = (indices == ENTRIES - 1 - entry).astype(np.int64)
+                code = half[:, column]
+                part += np.einsum("fk,qk,n->nfq", scorer.cursors, direct, levels[code])
+                part += np.einsum("fk,qk,n->nfq", scorer.cursors, mirrored, levels[TOP - code])
+            terms.append(part)
+        sides.append(terms)
+
     # Upper bounds for each low half
-    bound = 2 * (low + high.max(axis=1)[:, None, :]).min(axis=2) - scorer.total[:, None]
-    bound_outer = np.minimum(np.minimum(bound[0], bound[2]), scorer.floor)
+    bound = -scorer.rails[None, :]
+    for low, high in sides:
+        bound = bound + (low + high.max(axis=0)[None]).min(axis=2)
+    bound_outer = np.minimum(np.minimum(bound[:, 0], bound[:, 2]), scorer.floor)
 
     # Halves are visited best bound first, and a half whose bound cannot beat
     # the key found so far is skipped, which keeps the search exact.
     best_key, best_free = None, None
-    for row in np.lexsort((bound[CENTRE], bound_outer))[::-1]:
-        if bound[CENTRE, row] < scorer.base:
+    for row in np.lexsort((bound[:, CENTRE], bound_outer))[::-1]:
+        if bound[row, CENTRE] < scorer.base:
             continue
-        if best_key is not None and (bound_outer[row], bound[CENTRE, row]) < best_key[:2]:
+        if best_key is not None and (bound_outer[row], bound[row, CENTRE]) < best_key[:2]:
             continue
-        opening = 2 * (low[:, row, None, :] + high).min(axis=2) - scorer.total[:, None]
-        feasible = np.flatnonzero(opening[CENTRE] >= scorer.base)
+        opening = -scorer.rails[None, :]
+        for low, high in sides:
+            opening = opening + (low[row][None] + high).min(axis=2)
+        feasible = np.flatnonzero(opening[:, CENTRE] >= scorer.base)
         if feasible.size == 0:
             continue
-        outer = np.minimum(np.minimum(opening[0, feasible], opening[2, feasible]), scorer.floor)
+        outer = np.minimum(np.minimum(opening[feasible, 0], opening[feasible, 2]), scorer.floor)
         swing = -(half_swing[row] + half_swing[feasible])
-        pick = np.lexsort((swing, opening[CENTRE, feasible], outer))[-1]
-        key = (int(outer[pick]), int(opening[CENTRE, feasible[pick]]), int(swing[pick]))
+        pick = np.lexsort((swing, opening[feasible, CENTRE], outer))[-1]
+        key = (int(outer[pick]), int(opening[feasible[pick], CENTRE]), int(swing[pick]))
         if best_key is None or key > best_key:
             best_key, best_free = key, np.concatenate([half[row], half[feasible[pick]]])
 
-    return _solution(scorer, best_free, best_key, cursors, sweeps=0, start=-1, candidates=CODES ** FREE)
+    return Solution(table=symmetric_table(best_free), openings=scorer.openings(best_free[None])[0],
+                    key=best_key, floor=scorer.floor, sweeps=0, start=-1, candidates=CODES ** FREE)
+
+
+# CURSORS IN VOLTS
+
+def solve(cursors, floor_num=FLOOR_NUM, starts=None):
+    """Search on cursors in volts per code step, taken as microvolts on linear levels.
+
+    Openings and floor come back in volts; the key stays in microvolts.
+    """
+    result = search(from_volts(cursors, floor_num), starts)
+    return Solution(table=result.table, openings=result.openings * MICROVOLT, key=result.key,
+                    floor=result.floor * MICROVOLT, sweeps=result.sweeps, start=result.start,
+                    candidates=result.candidates)

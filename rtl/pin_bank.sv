@@ -1,0 +1,210 @@
+// Codes, tables and training results of the nine pins, and the live codes that follow each pin's data or test codes.
+module pin_bank (
+  input  logic         clk,
+  input  logic         rst_n,
+
+  // WHOLE BYTE
+  input  logic         init,                           // start codes and the two-level table on every pin
+  input  logic [6:0]   start_delay,
+  input  logic [8:0]   applied,                        // live codes follow the test codes, else the data codes
+  input  logic         show,                           // the data codes may reach the live codes
+  input  logic [1:0]   live_mode,                      // test codes: trial, search, low or high probe
+  input  logic [5:0]   phase_offset,                   // search: delay code less data code, signed
+  input  logic [8:0]   nudge_up,                       // data delay two codes up, held at the range end
+  input  logic [8:0]   nudge_down,
+  output logic [8:0]   at_top,                         // data delay at 127
+  output logic [8:0]   at_bottom,                      // data delay at 0
+
+  // REGISTER PORT, fields 0..4 of a pin
+  input  logic         host_write,
+  input  logic [3:0]   host_pin,
+  input  logic [2:0]   host_field,
+  input  logic [14:0]  host_data,
+
+  // RESULTS, one pin a cycle
+  input  logic [3:0]   write_pin,
+  input  logic         write_delay,                    // data delay
+  input  logic         write_vref,                     // data VREFs of both slicers
+  input  logic         write_width,
+  input  logic         write_latency,
+  input  logic [6:0]   delay_in,
+  input  logic [6:0]   vref_e_in,
+  input  logic [6:0]   vref_o_in,
+  input  logic [6:0]   width_in,
+  input  logic [3:0]   latency_in,
+  input  logic         write_table,
+  input  logic [3:0]   table_pin,
+  input  logic [23:0]  table_in,
+
+  // TRIALS, one pin a cycle, or VREF E of every pin at once
+  input  logic         write_trial,
+  input  logic [3:0]   trial_pin,
+  input  logic [6:0]   trial_delay_in,
+  input  logic [6:0]   trial_vref_e_in,
+  input  logic [6:0]   trial_vref_o_in,
+  input  logic [8:0]   search_write,
+  input  logic [62:0]  search_vref_e,
+
+  // PINS
+  output logic [62:0]  delay,                          // live codes
+  output logic [62:0]  vref_e,
+  output logic [62:0]  vref_o,
+  output logic [215:0] tables,
+  output logic [35:0]  latencies,
+  output logic [62:0]  trial_vref_e,
+  output logic [62:0]  target_vref_e,                  // what an applied pin's VREF E follows
+  output logic [62:0]  data_vref_e,
+
+  // READ PORTS
+  input  logic [3:0]   read_pin,
+  output logic [55:0]  record,                         // {width, latency, table, vref_o, vref_e, delay}, data codes
+  input  logic [3:0]   unit_pin,
+  output logic [26:0]  unit_record);                   // {half width, vref_o, vref_e, delay}, data codes
+
+  localparam int PINS = 9;
+  localparam logic [23:0] TWO_LEVEL = {12'o7777, 12'o0000};
+  localparam logic [1:0] TRIAL = 2'd0, SEARCH = 2'd1, PROBE_HIGH = 2'd3;
+
+  logic [62:0] data_delay, data_vref_o, trial_delay, trial_vref_o, width;
+
+  // DATA CODES AND RESULTS
+  always_ff @(posedge clk)
+    for (int p = 0; p < PINS; p++) begin
+      logic pin_hit, host_hit;
+      pin_hit = write_pin == 4'(p);
+      host_hit = host_write && host_pin == 4'(p);
+      if (!rst_n || init) begin
+        data_delay[7 * p +: 7] <= rst_n ? start_delay : 7'd64;
+        data_vref_e[7 * p +: 7] <= 7'd64;
+        data_vref_o[7 * p +: 7] <= 7'd64;
+        width[7 * p +: 7] <= '0;
+        latencies[4 * p +: 4] <= '0;
+        tables[24 * p +: 24] <= TWO_LEVEL;
+      end else begin
+        if (pin_hit && write_delay) data_delay[7 * p +: 7] <= delay_in;
+        else if (host_hit && host_field == 3'd0) data_delay[7 * p +: 7] <= host_data[6:0];
+        else if (nudge_up[p]) data_delay[7 * p +: 7] <= at_top[p] || data_delay[7 * p + 1 +: 6] == 6'h3f ? 7'd127
+                                                         : data_delay[7 * p +: 7] + 7'd2;
+        else if (nudge_down[p]) data_delay[7 * p +: 7] <= data_delay[7 * p + 1 +: 6] == 6'd0 ? 7'd0
+                                                           : data_delay[7 * p +: 7] - 7'd2;
+        if (pin_hit && write_vref) data_vref_e[7 * p +: 7] <= vref_e_in;
+        else if (host_hit && host_field == 3'd1) data_vref_e[7 * p +: 7] <= host_data[6:0];
+        if (pin_hit && write_vref) data_vref_o[7 * p +: 7] <= vref_o_in;
+        else if (host_hit && host_field == 3'd2) data_vref_o[7 * p +: 7] <= host_data[6:0];
+        if (pin_hit && write_width) width[7 * p +: 7] <= width_in;
+        if (pin_hit && write_latency) latencies[4 * p +: 4] <= latency_in;
+        if (write_table && table_pin == 4'(p)) tables[24 * p +: 24] <= table_in;
+        else if (host_hit && host_field == 3'd3) tables[24 * p +: 15] <= host_data;
+        else if (host_hit && host_field == 3'd4) tables[24 * p + 15 +: 9] <= host_data[8:0];
+      end
+    end
+
+  // TRIAL CODES
+  // They matter only while applied, so they carry no reset.
+  always_ff @(posedge clk)
+    for (int p = 0; p < PINS; p++) begin
+      if (write_trial && trial_pin == 4'(p)) begin
+        trial_delay[7 * p +: 7] <= trial_delay_in;
+        trial_vref_o[7 * p +: 7] <= trial_vref_o_in;
+      end
+      if (write_trial && trial_pin == 4'(p)) trial_vref_e[7 * p +: 7] <= trial_vref_e_in;
+      else if (search_write[p]) trial_vref_e[7 * p +: 7] <= search_vref_e[7 * p +: 7];
+    end
+
+  // SHOWN DATA CODES
+  // A pin off test shows its data codes, but a new data code reaches the live codes only
+  // when show is high. In tracking that is early in a granted slot, so a centre found
+  // after a slot ends never moves a VREF under user data.
+  logic [62:0] shown_delay, shown_vref_e, shown_vref_o;
+
+  always_ff @(posedge clk)
+    if (!rst_n) begin
+      shown_delay <= {PINS{7'd64}};
+      shown_vref_e <= {PINS{7'd64}};
+      shown_vref_o <= {PINS{7'd64}};
+    end else if (show) begin
+      shown_delay <= data_delay;
+      shown_vref_e <= data_vref_e;
+      shown_vref_o <= data_vref_o;
+    end
+
+  // LIVE CODES
+  // An applied pin follows its trial codes; in a search its data delay moved to the phase
+  // with its trial VREF E; in a probe its data delay moved half its width less two codes
+  // to one side. A delay code moves by at most 64 between words, so a longer move takes
+  // two words: flipping bit 6 is exactly the step of 64 toward the target then.
+  always_comb
+    for (int p = 0; p < PINS; p++)
+      target_vref_e[7 * p +: 7] = live_mode[1] ? shown_vref_e[7 * p +: 7] : trial_vref_e[7 * p +: 7];
+
+  // Each pin's search and probe targets are registered ahead of use, which keeps the
+  // offset adders out of the path from the live mode to the live codes. A target is a
+  // cycle behind a change of its data code, width or phase, none of which comes while a
+  // point counts decisions.
+  logic [62:0] search_target, low_target, high_target;
+
+  always_ff @(posedge clk)
+    for (int p = 0; p < PINS; p++) begin
+      logic [5:0] half;
+      logic [8:0] search_sum;
+      logic [7:0] low_sum, high_sum;
+      half = width[7 * p + 1 +: 6];
+      half = half > 6'd2 ? half - 6'd2 : 6'd0;
+      search_sum = {2'b00, data_delay[7 * p +: 7]} + {{3{phase_offset[5]}}, phase_offset};
+      low_sum = {1'b0, data_delay[7 * p +: 7]} - {2'b00, half};
+      high_sum = {1'b0, data_delay[7 * p +: 7]} + {2'b00, half};
+      search_target[7 * p +: 7] <= search_sum[8] ? 7'd0 : search_sum[7] ? 7'd127 : search_sum[6:0];
+      low_target[7 * p +: 7] <= low_sum[7] ? 7'd0 : low_sum[6:0];
+      high_target[7 * p +: 7] <= high_sum[7] ? 7'd127 : high_sum[6:0];
+    end
+
+  always_ff @(posedge clk)
+    for (int p = 0; p < PINS; p++) begin
+      logic [6:0] target, now, base;
+      logic [7:0] gap;
+      logic       far;
+      base = shown_delay[7 * p +: 7];
+      case (live_mode)
+        TRIAL: target = trial_delay[7 * p +: 7];
+        SEARCH: target = search_target[7 * p +: 7];
+        PROBE_HIGH: target = high_target[7 * p +: 7];
+        default: target = low_target[7 * p +: 7];
+      endcase
+      if (!applied[p]) target = base;
+      now = delay[7 * p +: 7];
+      gap = {1'b0, target} - {1'b0, now};
+      far = gap[7] ? !gap[6] : gap[6] && gap[5:0] != 6'd0;
+      if (!rst_n) begin
+        delay[7 * p +: 7] <= 7'd64;
+        vref_e[7 * p +: 7] <= 7'd64;
+        vref_o[7 * p +: 7] <= 7'd64;
+      end else begin
+        delay[7 * p +: 7] <= far ? now ^ 7'd64 : target;
+        vref_e[7 * p +: 7] <= applied[p] ? target_vref_e[7 * p +: 7] : shown_vref_e[7 * p +: 7];
+        vref_o[7 * p +: 7] <= applied[p] && live_mode == TRIAL ? trial_vref_o[7 * p +: 7]
+                                                                 : shown_vref_o[7 * p +: 7];
+      end
+    end
+
+  always_comb
+    for (int p = 0; p < PINS; p++) begin
+      at_top[p] = data_delay[7 * p +: 7] == 7'd127;
+      at_bottom[p] = data_delay[7 * p +: 7] == 7'd0;
+    end
+
+  // READ PORTS
+  // AND-OR of the pins rather than a chain of comparisons
+  always_comb begin
+    record = '0;
+    unit_record = '0;
+    for (int p = 0; p < PINS; p++) begin
+      record = record | ({56{read_pin == 4'(p)}}
+                         & {width[7 * p +: 7], latencies[4 * p +: 4], tables[24 * p +: 24], data_vref_o[7 * p +: 7],
+                            data_vref_e[7 * p +: 7], data_delay[7 * p +: 7]});
+      unit_record = unit_record | ({27{unit_pin == 4'(p)}}
+                                   & {width[7 * p + 1 +: 6], data_vref_o[7 * p +: 7], data_vref_e[7 * p +: 7],
+                                      data_delay[7 * p +: 7]});
+    end
+  end
+
+endmodule

@@ -30,67 +30,107 @@ generator, and two StrongARM slicers, each against its own VREF DAC.
 
 ## Results
 
-Every figure below is from the transistor schematic in ngspice, with seed 1
-of the receiver's threshold mismatch (15 mV sigma on every device of
-rx_strobe, rx_dline, rx_ckgen and rx_slicer). The lane compares 127 PRBS7 bits
-after a 16-bit preamble; that is no statement about a low error rate.
+Transistor figures are from the schematic in ngspice with seed 1 of the 15 mV
+threshold mismatch on every block where matching matters (receiver timing and
+decisions, transmit clock buffers, serialisers, legs and the VREF DAC). Model
+figures are from the real-number model around the logic in Verilator. The lane
+compares 127 PRBS7 bits after a 16-bit preamble, which shows an open eye and
+says nothing about a low error rate; a model run's bit count is given with its
+noise and jitter.
+
+### Transistor lane
+
+The lane characterises the slice at its corner, trains the logic on the model
+of that characterisation, and runs the transistor lane with the table, strobe
+delay code and VREF codes that the logic found, at the latency and slicer
+mapping of the logic's alignment. Figures from `signoff sim signoff/desmo.toml
+lane --corner C -j 1` one corner at a time.
+
+| figure | tt | ss | ff | ss wire 2 | limit |
+|---|---|---|---|---|---|
+| PRBS7 errors in 127 compared bits | 0 | 0 | 0 ¹ | 0 | 0 |
+| eye height at the slicer input (mV) | 480 | 294 | 688 ¹ | 290 | at least 180 at ss |
+| eye width at the slicer input (UI) | 0.904 | 0.902 | 0.918 ¹ | 0.834 | at least 0.55 at ss |
+| energy, both supplies (pJ/bit) | 0.742 | 0.651 | 0.748 ¹ | 0.670 | at most 2.7 at tt |
+| model eye height against the lane's (%) | 0.71 | 1.44 | 0.12 ¹ | 1.02 | at most 20 |
+
+¹ ff from the lane deck with the logic's codes run outside signoff
+(`build/char5`), because training at ff stopped on an assertion in that
+signoff run; the logic has since been mended and trains at ff on the model.
+
+### Model and logic
+
+| figure | value | limit | run |
+|---|---|---|---|
+| long run errors, tt, nine pins | 0 in 10.5 million bits a pin | 0 | model, `tools/plot_model.py` (long mode on `tests/cases/model_tt.params`, seed 1) |
+| long run errors, ff | 0 in 5.2 million bits a pin | 0 | model, `tools/corner.py model --corner ff --params` one-point ff file |
+| long run at ss | stopped on the unsettled_use assertion (145 hits) | no hit | model, three-point ss file; see `signoff/pending` |
+| smallest scanned eye width (UI) | 0.818 tt, 0.880 ff | at least 0.35 | model, as above |
+| scan edges against the model's eye (steps) | 0 tt, 0 ff | at most 2 | model, as above |
+| jitter and noise applied (rms) | 1.55 ps, 3.10 mV | at least 1.5 ps, 3 mV | model |
+| eye width at 1e-15, estimate (UI) | 0.748 ff | at least 0.3 (stretch) | `tools/desmo/budget.py` on the ff run's eye |
+| logic bench cases | 28 of 28 pass | no failure | model, `tools/corner.py logic` |
+| outputs unknown after reset | 0 of 13 | 0 | Icarus reset test |
+| power-up solve of the byte (cycles) | 111,936 | 250,000 | logic bench |
+| tracking re-solve (cycles) | 35,696 | 100,000 | logic bench |
+| desmo_host cells at ss | 34,883 | 6,000 (plan) | `make synth` (yosys and OpenSTA) |
+| worst setup slack at ss, 5% derate (ns) | −0.197 | 0 | `make synth` |
+| worst hold slack at ss (ns) | +0.069 | 0 | `make synth` |
+
+### Blocks
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| PRBS7 errors in the compared bits | 0 | 0 | 0 | 0 | signoff run, `lane` |
-| PRBS7 bits compared | 127 | 127 | 127 | at least 127 | signoff run, `lane` |
-| eye height at the slicer input (mV) | 490 | 316 | 688 | at least 180 at ss | signoff run, `lane` |
-| eye width at the slicer input (UI) | 0.914 | 0.904 | 0.924 | at least 0.55 at ss | signoff run, `lane` |
-| energy, both supplies, compared window (pJ/bit) | 0.704 | 0.637 | 0.750 | at most 2.7 at tt | signoff run, `lane` |
-| table (entries 0 to 7, then their complements) | two-level | 1 1 0 0 7 7 6 6 | two-level | | signoff run, `lane` |
-| delay line, largest step (ps) | 3.52 | 5.67 | 2.95 | at most 8 at ss | `make benches`; signoff run, `delay_line` at ss and ff |
+| delay line, largest step (ps) | 3.52 | 5.67 | 2.95 | at most 8 at ss | `make benches`; `delay_line` at ss and ff |
 | delay line, range (ps) | 354 | 464 | 291 | at least 140 at ff | as above |
+| slicer offset after VREF training, worst of 20 seeds (mV) | 4.08 | 5.47 | 4.94 | at most 10 | `tools/corner.py slicer_offset --corner C` |
 | slicer decision, 5 mV over 0.1 to 0.9 vdd (ps) | 31.0 | 40.9 | 23.4 | 60 (design point) | `benches/rx_slicer.sp`, no mismatch |
 | VREF DAC settling to 1 mV after a full step (ns) | 9.4 | 12.5 | 7.6 | 16 (design point) | `benches/rx_vref_dac.sp` |
+| VREF DAC smallest step, ss with passives 20% low (LSB) | | 0.53 | | at least 0.25 | `vref_dac` |
 | channel loss at 4 GHz, 45 Ω ports (dB) | 2.00 | 2.40 | 1.64 | 2.0 ±0.1 at tt | `tests/test_channel.py`, `tools/plot_channel.py` |
-| model eye against the lane | | | | within 20% | not built |
 
-The lane samples at the middle of the two-level eye's open span, as the
-margin scan will, not at its tallest point. At tt and ff the channel has so
-little ISI that the solver keeps two-level drive. At ss it takes one code off
-a repeated bit and keeps the first bit after a transition at full drive; the
-superposition of the measured pulse responses in the same run gives 386 mV of
-eye for that table against 349 mV for two-level drive at the same phase. The
-crossed corners (slow and cold, fast and hot at low supply, passives against
-transistors) have not been run. With every wire load doubled at ss the lane
-still carries the PRBS with 314 mV and 0.898 UI of eye, but the delay line's
-steps go erratic above code 112 and codes 125 and 127 lose the strobe (see
-`signoff/pending`). `doc/datasheet.rst` has the pins, the conditions and how
-each margin moves when wire loads double.
+The solved table is 1 1 0 0 7 7 6 6 at tt and ss (entries for histories 000
+to 111, then their complements): one code off a repeated bit and full drive
+on the first bit after a transition. At ff the channel has so little ISI that
+the solver keeps two-level drive. With every wire load doubled at ss the lane
+still carries the PRBS, but the delay line's steps go erratic above code 112
+and codes 125 and 127 lose the strobe (see `signoff/pending`). The crossed
+corners (slow and cold, fast and hot at low supply, passives against
+transistors) are in `doc/datasheet.rst`: every block held its figures there
+after the VREF ladder's switches were widened.
 
 ![eye at tt](doc/plots/eye_tt.png)
 
+![training trace](doc/plots/training_trace.png)
+
+![margin scan](doc/plots/margin_scan.png)
+
 ![channel loss](doc/plots/channel_loss.png)
 
-The table that the lane uses comes from the project's reference direct-search
-solver (`tools/desmo/solver.py`), and the strobe and VREF codes are chosen by
-the lane bench from the same characterisation. The logic's own solver and
-training replace both once the logic is built; until then this stands in
-`signoff/pending`.
+The training trace and the margin scan are from the model's long run on the
+committed typical characterisation (`make plots`, `tools/plot_model.py`).
 
 ## Set-up and use
 
 Two commands do all set-up on a fresh machine:
 
 ```
-make lane     # the slice at the typical corner: characterise, solve, run PRBS7 through the lane
+make lane     # the slice at the typical corner: characterise, train the logic on the model, run PRBS7 through the lane
 make test     # unit tests, block benches at tt, then signoff run signoff/desmo.toml
 ```
 
-`make` builds the Python environment (`requirements.txt`) and regenerates the
-channel netlist. `make benches` runs every block bench at tt (`CORNER=ss` for
-another corner, `WIRE=2` for doubled wire loads), and `make plots` redraws the
-channel plot.
+`make` builds the Python environment (`requirements.txt`), regenerates the
+channel netlist and builds the model around the logic (Verilator). `make
+benches` runs every block bench at tt (`CORNER=ss` for another corner, `WIRE=2`
+for doubled wire loads), `make synth` synthesises the logic at the slow corner
+and times it, `make plots` redraws the plots, and `make crossed` and `make
+strobe-seeds` run the crossed corners and the 20-seed strobe path outside CI.
 
-The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, and
-`signoff`, the project's sign-off command. `signoff run` ends in one verdict
-line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing
-item is listed in `signoff/pending` with its reason.
+The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`,
+Verilator, Icarus Verilog, yosys with read_slang, OpenSTA, and `signoff`, the
+project's sign-off command. `signoff run` ends in one verdict line, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed in
+`signoff/pending` with its reason.
 
 ## Layout
 
@@ -99,10 +139,13 @@ item is listed in `signoff/pending` with its reason.
 | `spice/` | one subcircuit a file: leaf blocks, and the levels tx_driver, tx_strobe_drv, desmo_tx, desmo_rx and desmo_slice |
 | `channel/` | chan_4mm, generated by `tools/make_channel.py` |
 | `benches/` | a plain ngspice bench for each block, run by `tools/run_bench.py` |
-| `tools/` | the lane bench (`corner.py`), solver, measurements, mismatch generator, plots |
-| `tests/` | unit tests of the measurements, solver, channel, mismatch and lane netlist |
+| `rtl/` | the logic, one module a file (`doc/logic.rst`, `doc/registers.rst`) |
+| `model/` | the real-number model and the logic bench around `desmo_host` (`doc/model.rst`, `doc/logic_bench.rst`) |
+| `flow/` | synthesis script and constraints for the logic |
+| `tools/` | the command benches (`corner.py`: lane, model, logic, slicer_offset, characterise), characterisation, parameters, lane, reference solver, measurements, plots |
+| `tests/` | unit tests; `tests/rtl/` testbenches, `tests/cases/` own inputs, `tests/faults/` planted faults |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | datasheet, design notes, the plan review table, plots |
+| `doc/` | datasheet, design notes, the plan review table, logic, model, plots |
 
 ## CPU time
 
