@@ -119,6 +119,7 @@ def bench():
     if shutil.which("verilator") is None:
         pytest.fail("verilator is not on PATH")
     objects = BUILD / "obj"
+    objects.mkdir(parents=True, exist_ok=True)
     command = ["verilator", "--binary", "--timing", "-Wall", "-Wno-fatal", "--top-module", "solver_tb",
                "-Mdir", str(objects), "-o", "solver_tb", "--build-jobs", "1", "-j", "1",
                *map(str, SOURCES)]
