@@ -84,9 +84,12 @@ crossings.
 Lane
 ----
 
-From one ``signoff run signoff/desmo.toml`` on the schematic. The table and
-codes come from the reference solver and the lane bench's own
-characterisation at each corner.
+From one ``signoff run signoff/desmo.toml`` on the schematic, before the
+logic was built. The table and codes came from the reference solver and the
+lane bench's own characterisation at each corner. The lane now runs the
+logic's table and codes; its figures from the CI run of the commit that added
+the logic are in the README (eye height 464, 340, 688 and 288 mV at tt, ss, ff
+and ss with wire 2).
 
 ============================================ ======= ======= ======= ========= ======================
 figure                                       tt      ss      ff      ss wire 2 limit
@@ -124,6 +127,31 @@ VREF DAC settling to 1 mV, full step (ns)   9.4       12.5      7.6       16
 driver impedance over the codes (Ω)         45.1–46.1 55.9–58.4 35.5–36.4 45 at tt
 driver level error, worst code (mV)         2.6       6.7       3.8
 =========================================== ========= ========= ========= ====================
+
+Strobe path over 20 seeds
+-------------------------
+
+``make strobe-seeds`` runs the strobe path (pads, rx_strobe, rx_dline,
+rx_ckgen) at ss over seeds 1 to 20 with each code held, and measures the
+split (ck_o less ck_e less one UI) and the strobe receiver's duty error. The
+split is given as 3 sigma about its mean over the seeds, the duty error as
+|mean| + 3 sigma. Figures are from the transistor schematic.
+
+=============================================== ========= =========
+figure at ss, 20 seeds                          wire 1    wire 2
+=============================================== ========= =========
+ck_e to ck_o split, code 16 (ps)                10.4      12.1
+ck_e to ck_o split, code 64 (ps)                20.0      25.1
+ck_e to ck_o split, code 112 (ps)               36.3      strobe lost on 4 seeds
+strobe receiver duty error (ps)                 4.02      4.19
+=============================================== ========= =========
+
+The split grows with the code because each tap's rise and fall delays
+drift apart under mismatch. At the middle code it is 20 ps against the
+plan's 16 ps (eight seeds), and one delay code serves both slicers, so the
+margin scan centres on the better worse-of-two. The model's pins carry their
+own seeds' clock offsets at codes 16, 64 and 112. The duty error misses its
+3 ps design point (``strobe_duty_ss`` in ``signoff/pending``).
 
 Doubled wire loads
 ------------------

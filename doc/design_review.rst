@@ -25,7 +25,8 @@ First review
      - high
      - Power-up sequence aligns, measures codes per UI, scans for a coarse
        centre with two-level drive, then measures cursors, solves and scans.
-     - logic bench (not built; pending ``review_r1``)
+     - logic bench: power-up from 15 start codes a quarter UI apart
+       (``powerup_start_000`` to ``powerup_start_126``)
    * - R2
      - Max-min over three phases with ties to the smaller swing let the
        swing shrink for free, and the centre eye fell from 271 to 88 mV.
@@ -40,8 +41,9 @@ First review
      - high
      - rx_dline is 7 bits with at least 2 UI at ff, and training centres in
        the middle UI.
-     - ``delay_range`` and ``delay_step`` rows (bench not in the
-       configuration yet; pending); ``model_scan_check`` (pending)
+     - ``delay_range`` and ``delay_step`` rows (``delay_line`` at ss and
+       ff); logic bench ``delay_end_high`` and ``delay_end_low``;
+       ``model_scan_check``
    * - R4
      - Changing the delay code with the strobe running let an edge in flight
        see code 0 or 63, with a runt clock.
@@ -57,7 +59,8 @@ First review
      - Tracker works in resumable pieces in slots of 64 words or more and
        waits the DAC's settling; DAC modelled as a first-order settle.
      - ``benches/rx_vref_dac.sp`` (settles to 1 mV in 12.5 ns at ss);
-       tracker cases pending (``review_r5``)
+       logic bench ``slots``, ``gaps`` and ``no_grants``; the model's
+       ``vref_unsettled_user`` assertion
    * - R6
      - Cursor pulses put the slicer outside the window of an LVT slicer, and
        a search ending on a ladder end passed as valid.
@@ -65,14 +68,14 @@ First review
      - Slicer with complementary input pairs rated over 0.1 to 0.9 vdd;
        pulses from code 3 to 5; a clipped search fails with its own code.
      - ``benches/rx_slicer.sp`` at tt (worst decision 31 ps over 0.1 to
-       0.9 vdd); clipped-search case pending (``review_r6``)
+       0.9 vdd); logic bench ``vref_clip`` (fail code 0x42)
    * - R7
      - At ff the two-level eye left the ladder's span, so no vertical edge
        was found.
      - medium
      - Scan the VREF axis on reduced drive where the predicted eye leaves the
        ladder.
-     - ``model_scan_check`` at ff (pending)
+     - ``model_scan_check`` at ff (model bench)
    * - R8
      - The CPU table left out characterisation, training, the wire-doubled
        lane and the faults.
@@ -86,13 +89,14 @@ First review
      - medium
      - 16 patterns a clock, byte re-solve under 30 µs, long run logs two
        table swaps.
-     - logic bench and ``model_long_run`` rows (pending ``review_r9``)
+     - logic bench (solve cycles of the byte, ``table_swaps``); model long
+       run (swaps logged with their times)
    * - R10
      - DBI on the PRBS path left the DQ wire constant or altered 36% of the
        bits.
      - medium
      - DBI bypassed in PRBS, training and tracking; own PRBS phase per pin.
-     - logic bench (pending ``review_r10``)
+     - logic bench ``dbi``
    * - R11
      - Mismatch only in the slicers hid 7.3 ps of strobe duty error at 3
        sigma.
@@ -121,7 +125,7 @@ Second reading
      - Tracking starts a piece only on an idle grant, by which the user
        guarantees at least 64 further idle words, and finishes it within
        them. The model's traffic gets ungranted gaps of 1 to 63 words.
-     - tracker and model (not built; pending ``review_s1``)
+     - logic bench ``slots``, ``gaps`` and ``no_grants``; model traffic
    * - S2
      - The single-entry coordinate search never leaves two-level drive,
        because no single entry reaches all eight patterns that share the
@@ -151,7 +155,8 @@ Second reading
      - The margin scan runs again at the hot end of the ramp and after the
        step with the tracked table and codes; the smallest width of all
        scans is reported.
-     - model long run (not built; pending ``review_s4``)
+     - model bench (smallest width of the power-up, hot-end and
+       after-step scans)
    * - S5
      - The model has no crosstalk, and the 20% agreement row is loose enough
        to hide it.
@@ -160,7 +165,8 @@ Second reading
        from the strobe, characterised at each corner and driven by the
        actual neighbouring data. The lane already shows the strobe's steady
        pattern on an idle dq (about ±22 mV at tt).
-     - model (not built; pending ``review_s5``)
+     - ``tests/test_model.py`` (neighbour coupling by side);
+       ``model_agreement`` at every corner
    * - S6
      - Stepping the delay code every strobe period measures edges that pass
        part of the line under each of two codes, which averages a large

@@ -43,38 +43,52 @@ noise and jitter.
 The lane characterises the slice at its corner, trains the logic on the model
 of that characterisation, and runs the transistor lane with the table, strobe
 delay code and VREF codes that the logic found, at the latency and slicer
-mapping of the logic's alignment. Figures from `signoff sim signoff/desmo.toml
-lane --corner C -j 1` one corner at a time.
+mapping of the logic's alignment. Figures from the `lane` bench in the
+`signoff run` of `.ci/run` on a clean clone of the commit that added the
+logic.
 
 | figure | tt | ss | ff | ss wire 2 | limit |
 |---|---|---|---|---|---|
-| PRBS7 errors in 127 compared bits | 0 | 0 | 0 ¹ | 0 | 0 |
-| eye height at the slicer input (mV) | 480 | 294 | 688 ¹ | 290 | at least 180 at ss |
-| eye width at the slicer input (UI) | 0.904 | 0.902 | 0.918 ¹ | 0.834 | at least 0.55 at ss |
-| energy, both supplies (pJ/bit) | 0.742 | 0.651 | 0.748 ¹ | 0.670 | at most 2.7 at tt |
-| model eye height against the lane's (%) | 0.71 | 1.44 | 0.12 ¹ | 1.02 | at most 20 |
-
-¹ ff from the lane deck with the logic's codes run outside signoff
-(`build/char5`), because training at ff stopped on an assertion in that
-signoff run; the logic has since been mended and trains at ff on the model.
+| PRBS7 errors in 127 compared bits (preamble errors) | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 |
+| eye height at the slicer input (mV) | 464 | 340 | 688 | 288 | at least 180 at ss |
+| eye width at the slicer input (UI) | 0.910 | 0.904 | 0.918 | 0.848 | at least 0.55 at ss |
+| energy, both supplies (pJ/bit) | 0.752 | 0.638 | 0.749 | 0.664 | at most 2.7 at tt |
+| model eye height against the lane's (%) | 0.36 | 2.86 | 0.12 | 1.47 | at most 20 |
+| table entries 000 to 111 | 0 1 0 0 7 7 6 6 | 1 1 0 0 7 7 6 6 | two-level | 1 1 0 0 7 7 5 5 | |
+| delay code, VREF codes (E, O), latency (UI) | 78, 66 66, 30 | 51, 67 65, 30 | 50, 63 68, 31 | 65, 61 68, 29 | |
 
 ### Model and logic
 
+Model figures are from the `model` bench in the same CI run: three
+characterisation points a corner (0 and 95 °C at the corner's supply, 95 °C at
+the stepped supply), training, then traffic over the temperature ramp and the
+supply step with every pin on its own seed. Error rates from these runs are
+estimates of the model with 1.55 ps rms jitter and 3.1 mV rms noise.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| long run errors, nine pins | 0 | stopped ¹ | 0 | 0 |
+| bits checked, smallest pin | 10.5 million | stopped ¹ | 5.4 million | at least 2 million |
+| smallest scanned eye width (UI) | 0.818 | stopped ¹ | 0.864 | at least 0.35 |
+| scan edges against the model's eye (steps) | 0 | stopped ¹ | 1 | at most 2 |
+| jitter and noise applied (rms) | 1.550 ps, 3.100 mV | | 1.550 ps, 3.100 mV | at least 1.5 ps, 3 mV |
+| eye width at 1e-15, estimate (UI) | 0.697 | | 0.747 | at least 0.3 (stretch) |
+| strobe jump at the supply step, pin 0 (ps) | +17.8 | | +9.5 | |
+| table swaps logged | 41 | | 9, all at power-up | |
+
+¹ At ss the logic counted decisions while a VREF was still settling (145 hits
+of the model's unsettled_use assertion), so the bench stops without figures;
+see `signoff/pending`.
+
 | figure | value | limit | run |
 |---|---|---|---|
-| long run errors, tt, nine pins | 0 in 10.5 million bits a pin | 0 | model, `tools/plot_model.py` (long mode on `tests/cases/model_tt.params`, seed 1) |
-| long run errors, ff | 0 in 5.2 million bits a pin | 0 | model, `tools/corner.py model --corner ff --params` one-point ff file |
-| long run at ss | stopped on the unsettled_use assertion (145 hits) | no hit | model, three-point ss file; see `signoff/pending` |
-| smallest scanned eye width (UI) | 0.818 tt, 0.880 ff | at least 0.35 | model, as above |
-| scan edges against the model's eye (steps) | 0 tt, 0 ff | at most 2 | model, as above |
-| jitter and noise applied (rms) | 1.55 ps, 3.10 mV | at least 1.5 ps, 3 mV | model |
-| eye width at 1e-15, estimate (UI) | 0.748 ff | at least 0.3 (stretch) | `tools/desmo/budget.py` on the ff run's eye |
-| logic bench cases | 28 of 28 pass | no failure | model, `tools/corner.py logic` |
-| outputs unknown after reset | 0 of 13 | 0 | Icarus reset test |
-| power-up solve of the byte (cycles) | 111,936 | 250,000 | logic bench |
-| tracking re-solve (cycles) | 35,696 | 100,000 | logic bench |
-| desmo_host cells at ss | 34,883 | 6,000 (plan) | `make synth` (yosys and OpenSTA) |
-| worst setup slack at ss, 5% derate (ns) | −0.197 | 0 | `make synth` |
+| logic bench cases | 28 of 28 pass | no failure | `logic` bench (model, `tests/cases/model_tt.params`) |
+| outputs unknown after reset | 0 of 13 | 0 | `logic` bench, Icarus reset test |
+| power-up solve of the byte (cycles) | 111,936 | 250,000 | `logic` bench |
+| tracking re-solve (cycles) | 35,696 | 100,000 | `logic` bench |
+| slicer offset after VREF training, worst of 20 seeds (mV) | 4.08 tt, 5.47 ss, 4.94 ff | at most 10 | `slicer_offset` bench (transistor schematic) |
+| desmo_host cells at ss | 34,883 | 6,000 (plan) | `make synth` (yosys, ss Liberty) |
+| worst setup slack at ss, 5% derate (ns) | −0.197 | 0 | `make synth` (OpenSTA) |
 | worst hold slack at ss (ns) | +0.069 | 0 | `make synth` |
 
 ### Blocks
@@ -83,15 +97,13 @@ signoff run; the logic has since been mended and trains at ff on the model.
 |---|---|---|---|---|---|
 | delay line, largest step (ps) | 3.52 | 5.67 | 2.95 | at most 8 at ss | `make benches`; `delay_line` at ss and ff |
 | delay line, range (ps) | 354 | 464 | 291 | at least 140 at ff | as above |
-| slicer offset after VREF training, worst of 20 seeds (mV) | 4.08 | 5.47 | 4.94 | at most 10 | `tools/corner.py slicer_offset --corner C` |
 | slicer decision, 5 mV over 0.1 to 0.9 vdd (ps) | 31.0 | 40.9 | 23.4 | 60 (design point) | `benches/rx_slicer.sp`, no mismatch |
 | VREF DAC settling to 1 mV after a full step (ns) | 9.4 | 12.5 | 7.6 | 16 (design point) | `benches/rx_vref_dac.sp` |
 | VREF DAC smallest step, ss with passives 20% low (LSB) | | 0.53 | | at least 0.25 | `vref_dac` |
 | channel loss at 4 GHz, 45 Ω ports (dB) | 2.00 | 2.40 | 1.64 | 2.0 ±0.1 at tt | `tests/test_channel.py`, `tools/plot_channel.py` |
 
-The solved table is 1 1 0 0 7 7 6 6 at tt and ss (entries for histories 000
-to 111, then their complements): one code off a repeated bit and full drive
-on the first bit after a transition. At ff the channel has so little ISI that
+At ss the logic's table takes one code off a repeated bit and keeps full drive
+on the first bit after a transition; at ff the channel has so little ISI that
 the solver keeps two-level drive. With every wire load doubled at ss the lane
 still carries the PRBS, but the delay line's steps go erratic above code 112
 and codes 125 and 127 lose the strobe (see `signoff/pending`). The crossed
@@ -149,34 +161,38 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed in
 
 ## CPU time
 
-Measured on this machine (8 cores) with one ngspice thread a run. Block
-benches at tt from `make benches` (three at a time), as CPU time. The lane's
-parts as wall time within one whole `signoff run`, in which its four lane
-runs and two delay-line runs share the 8 cores.
+Measured in the `.ci/run` of the commit that added the logic, on a clean clone
+on this machine (8 cores), with one ngspice thread a run. Bench CPU is what
+each bench printed for its own simulations.
 
-| bench | time |
+| part | CPU |
 |---|---|
-| tx_leg | 1.2 s CPU |
-| tx_clkbuf | 23 s CPU |
-| tx_driver | 23 s CPU |
-| tx_strobe_drv | 12 s CPU |
-| tx_ser4 | 78 s CPU |
-| rx_strobe | 4.0 s CPU |
-| rx_ckgen | 3.7 s CPU |
-| rx_strobe_path | 5.1 s CPU |
-| rx_dline (128 codes held 1 ns each) | 681 s CPU |
-| rx_slicer | 9.7 s CPU |
-| rx_slicer_offset | 79 s CPU |
-| rx_vref_dac | 99 s CPU |
-| `tests/` | about 10 s |
-| lane, one corner: strobe-path delay of 128 codes | 14 to 15 min wall |
-| lane, one corner: pulse responses (in parallel with the above) | 6 min wall |
-| lane, one corner: slicer trip points | 1 min wall |
-| lane, one corner: 175 UI of the transistor lane | 8 to 10 min wall |
-| `signoff run`, whole (tt, ss, ff, ss with wire 2, delay line at ss and ff) | 26 min wall |
+| `make all` and `make test`'s unit tests (463 tests) | 7.0 min wall for the tests |
+| lane, one corner: characterisation at one point | 545 to 577 s |
+| lane, one corner: the transistor lane transient | 590 to 712 s |
+| model, one corner: characterisation at three points | 1,521 to 1,701 s |
+| model, one corner: long run | 95 to 195 s |
+| logic: 28 cases and the reset test, four at a time | 888 s (335 s wall) |
+| slicer_offset, one corner: 20 seeds | 11.6 to 12.3 min |
+| logic fault (the logic bench on the patched copy) | 95 s wall |
+| `signoff run`, spec check (four lanes, three models, three slicer-offset runs, four delay lines, logic, DAC) | 37.4 min wall |
+| `.ci/run` whole | 49.7 min wall, 282 CPU-min |
 
-The lane deck alone takes 10 CPU minutes for 23.6 ns at a 2 ps maximum
-step, most of it in the 1,126 transistors' device evaluations. CI adds the
-Python environment, the unit tests and the block benches at tt, about 2
-minutes. `.ci/run` on a clean clone with an empty HOME took 29.6 minutes
-here, at its 30-minute aim with no margin.
+Block benches at tt from `make test` in the same CI run (four at a time), as
+CPU time. rx_dline runs in `signoff run` instead (`delay_line`).
+
+| bench | CPU |
+|---|---|
+| tx_leg | 1.2 s |
+| tx_clkbuf | 32 s |
+| tx_driver | 25 s |
+| tx_strobe_drv | 13 s |
+| tx_ser4 | 80 s |
+| rx_strobe | 3.7 s |
+| rx_ckgen | 4.7 s |
+| rx_strobe_path | 5.7 s |
+| rx_slicer | 11 s |
+| rx_slicer_offset | 97 s |
+| rx_vref_dac | 107 s |
+
+CI is over its 40-minute aim (`ci_time` in `signoff/pending`).
