@@ -6,7 +6,6 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from desmo import characterise, lane, measure, params, spice  # noqa: E402
-from desmo.lane import LANE_PROBES  # noqa: E402,F401
 
 # Benches whose parsing lives in their own module.
 MODULE_BENCHES = {

@@ -11,9 +11,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from corner import LANE_PROBES  # noqa: E402
 from desmo import spice  # noqa: E402
-from desmo.lane import UI  # noqa: E402
+from desmo.lane import LANE_PROBES, UI  # noqa: E402
 
 
 def main():
