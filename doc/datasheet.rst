@@ -74,7 +74,10 @@ VREF DAC smallest step, mended (LSB) 0.88    1.00    1.00     0.88       0.50   
 The ladder's switches were 520 Ω, and with the resistors 20% low the switch
 error grew past one LSB at code 63 to 64. Doubling the switches (and setting
 the legs to 2R less 260 Ω) keeps the smallest step at 0.50 LSB there, and the
-``vref_dac_step_rc_fast`` row holds that crossing in CI. The slicer is
+``vref_dac_step_rc_fast`` row holds that crossing in CI. The mended row
+of the table comes from ``benches/rx_vref_dac.sp`` on the widened ladder, run
+by ``tools/run_bench.py`` with the same conditions (seed 1, schematic), not
+from ``make crossed``. The slicer is
 slowest at ss and cold (44.2 ps, against 40.9 ps hot), so ss is not the slicer's
 worst temperature, but it keeps 16 ps of its 60 ps design point. With
 passives low the driver's impedance follows the resistors (41.9 to 46.1 Ω at

@@ -365,6 +365,10 @@ CI
   the ff lane took 33 minutes of its 40-minute allowance with ten
   simulations sharing 8 cores, so a slower CI host can cross it. The lane's
   allowance is now 60 minutes, and every lane deck uses KLU.
+* **Solver testbench build folder.** The first clean-clone CI run with the
+  logic stopped in pytest after six minutes: Verilator could not write the
+  solver testbench into ``build/solver_rtl/obj``, which existed in the work
+  tree but not in a fresh clone. The test now makes the folder first.
 * **Larger time step.** A 3.5 ps or 5 ps maximum step would cut the lane's
   CPU, but the pulse and delay decks at ff then stopped with "timestep too
   small" inside the first 5 ns. The decks keep 2 ps.
