@@ -256,6 +256,33 @@ Control logic
 * **Control testbench start level.** The control testbench took a VREF's
   start level from a ring slot that still held a word 512 words old, and
   counted 503 unsettled uses that the logic did not make.
+* **VREF handed back without a wait.** When the cursor refresh ended, the
+  pins' VREF E returned from their search codes to the data codes with no
+  trial write and no start, and the tracker's next probe point counted
+  words after three. The model's long run at ss stopped on 145 hits of
+  unsettled_use (VREF 1.2 to 3.5 mV off its code, all nine pins at once),
+  and the control testbench's track case counted 254. The pin bank now
+  measures every live VREF move (bit length of the largest, both slicers,
+  all pins) and the engine waits out its settling from the edge after it.
+  Long runs on the ss, tt and ff characterisations of the last CI run then
+  held 0 unsettled uses and 0 errors, and the delay_end case of the control
+  testbench, a listed miss before, now reaches code 127 on every pin.
+* **Move measure on the critical path.** The first move measure (two
+  subtractors a slicer, OR, bit length, all before one flop) missed 1 GHz
+  at ss by 119 to 137 ps. One subtractor a slicer (a fall bounded by the
+  bit length of its complement plus one) and a flop on the OR of the moves,
+  with the bit length formed after it, took it off the list of failing
+  paths at the same timing of the wait.
+* **Logic loops in margin_scan.** yosys found 337 loops through the
+  block-local temporaries of margin_scan's two combinational blocks (the
+  searcher index, the stepped code, the probe code), which were set only on
+  some paths, so synthesis kept their old values. Each temporary is now set
+  at the top of its block; make synth reports no loop.
+* **Adders as ripple carries.** make synth mapped adders with its own ABC
+  script as ripple chains (the floor accumulator of ds_solver at −0.225 ns).
+  It now maps them to Kogge-Stone carries as the kit's flow does by default:
+  −0.086 ns worst, 36,154 cells. ABC moves the worst paths by tens of
+  picoseconds between near-equal netlists.
 
 Model
 -----

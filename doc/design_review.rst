@@ -145,9 +145,11 @@ Second reading
        delay line moves 16.5 ps and the strobe receiver with the clock
        generator 1.2 ps for 0.665 to 0.700 V. That fits the half-eye of the
        lane at ss but not a half-eye at the 0.35 UI limit (22 ps) with
-       jitter. Training toward the earliest centre that leaves drift guard,
-       and a shorter line, are still open.
-     - pending ``review_s3``
+       jitter. The tracker re-centres after the step; the model's long run
+       steps the supply with traffic running at every corner.
+     - model bench at ss: the step moves each pin's strobe 19.5 to 20.9 ps
+       against a scanned eye of 0.79 UI (49 ps half-eye), and the run holds
+       0 errors through it. A design at the 0.35 UI limit is not run.
    * - S4
      - The only 2-D scan runs at power-up, at 0 °C, so the scanned width
        says nothing of the hot end after the supply step.

@@ -62,8 +62,11 @@ after the engine decides to apply them. A word of ``rx_dec`` counts only when th
 point's codes were live and settled over the words that its instants and the strobe
 path's flight reach (three words, five for PRBS, whose check spans two words of
 history). A VREF move waits the DAC settling first: SETTLE words (16) for a full-scale
-move, a smaller share for a move of fewer codes. A delay code never moves by more than
-64 in one word, so a longer move is made in two words.
+move, a smaller share for a move of fewer codes. Besides the moves a unit declares, the
+pin bank measures every change of a live VREF code (``vref_move``, the bit length of the
+largest over both slicers of every pin), so a unit that hands the pins back to their data
+codes is waited out too. A delay code never moves by more than 64 in one word, so a
+longer move is made in two words.
 
 Power-up
 --------
@@ -355,9 +358,9 @@ Synthesis
    * - figure
      - value
    * - cells
-     - 34,825, of which 6,460 flops
+     - 36,154, of which 6,481 flops
    * - setup slack, clk and clk2x
-     - -0.298 ns (in ``ds_solver``) and +0.001 ns
+     - -0.086 ns (VREF bound of ``probe``) and +0.003 ns
    * - hold slack
      - +0.069 ns
 
@@ -368,20 +371,20 @@ Known limits
   6,224, and the control and data path keep their per-pin state in flops for byte-wide
   work: ``pin_bank`` 7,446 cells, ``cursor_est`` 6,530, ``margin_scan`` 6,297,
   ``probe`` 3,166, ``tracker`` 1,427, ``regs`` 820, ``seq`` 473 and the data path 2,777
-  (each module synthesised alone). Three changes were synthesised on copies of earlier
+  (each module synthesised alone, before adders were mapped to Kogge-Stone carries). Three changes were synthesised on copies of earlier
   sources, from 34,084 cells: keeping one pin's values in ``cursor_est`` and refreshing
   one pin at a time in tracking (30,519 cells, at nine times the refresh time), then one
   PRBS generator for the byte (30,331), then one trial register a pin for the delay or
   slicer O's VREF (30,183). None of them is in the design.
-- Setup is not met. Outside the solver the worst paths are the VREF bound of the
-  engine (-0.118 ns, from the unit's pins through the distance of each trial VREF) and
-  the trial of a searcher in ``margin_scan`` (-0.099 ns), where the choice of side and
-  the step out come from the ring entry in one cycle.
-- A probe point that starts right after a point at a trial VREF does not wait for the
-  VREF to return to its data code. On the model's DAC (tau 1.3 ns) that return has
-  settled before the counted words, but the control testbench's DAC (tau 2 ns) counts
-  254 uses of unsettled words in its ``track`` case, which is a listed miss in
-  ``tests/test_control.py``.
+- Setup is not met. The worst paths are the VREF bound of the engine (-0.086 ns, from
+  the unit's pins through the distance of each trial VREF), the trial of a searcher in
+  ``margin_scan`` (-0.080 ns, the choice of side and the step out come from the ring
+  entry in one cycle), the pin bank's live delay codes (-0.077 ns) and the solver's
+  level and bound registers (-0.074 ns). ABC moves these by tens of picoseconds between
+  near-equal netlists.
+- In the control testbench's ``track`` case, pin 4's VREF O ends 4 codes above the
+  testbench's noise-free eye centre after the rescan, one more than the case allows (a
+  listed miss in ``tests/test_control.py``). The cause is not yet found.
 - The logic counts every word of a point, over several slots, while the last run at the
   point's codes may be shorter than a PRBS7 period when a large VREF move eats the slot.
 - A VREF edge that lies just past code 127 is measured at code 126 or 127 (the noise

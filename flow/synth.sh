@@ -44,6 +44,7 @@ done
 dont_use="-dont_use *x1p*_ASAP7* -dont_use *xp*_ASAP7* -dont_use SDF* -dont_use ICG*"
 
 # SYNTHESIS
+# Adders map to Kogge-Stone carries, as the kit's flow maps them by default.
 # ABC maps with its own script for 1 ns, a BUFx2 driver and a 3.9 fF load (the kit's
 # values), and buffers and sizes the result, so the count includes those buffers. The
 # kit's speed script gave counts that moved by a third between near-equal designs.
@@ -53,7 +54,7 @@ yosys -q -l "$out/$top.yosys.log" -p "
   $read_cells
   read_slang ${sources[*]}
   hierarchy -check -top $top
-  synth -top $top -flatten
+  synth -top $top -flatten -extra-map ${FLOW_HOME}/platforms/common/lcu_kogge_stone.v
   dfflibmap -liberty $lib/asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib $dont_use
   abc -D 1000 -constr $out/$top.abc.constr $liberty_args $dont_use
   opt_clean -purge

@@ -102,6 +102,7 @@ module desmo_host (
   logic [8:0]  latency_odd;
   logic [8:0]  tracked, following, nudge_up, nudge_down, at_top, at_bottom;
   logic        write_trial;
+  logic [2:0]  vref_move;
 
   always_comb begin
     engine_start = cursor_point || scan_point || probe_point;
@@ -194,7 +195,7 @@ module desmo_host (
     .pins_in(pins_q), .direct_in(direct_q), .length_in(length_q), .vref_in(vref_q), .jump_in(jump_q),
     .step_in(step_q), .engage, .unit_pins, .trial_write(write_trial), .trial_vref(scan_trial_vref),
     .sel(seq_pin), .latencies, .trial_vref_e(target_vref_e), .data_vref_e, .dec(rx_dec),
-    .err_e(check_e), .err_o(check_o), .windowed, .grant(idle_grant), .idle_left, .settle,
+    .err_e(check_e), .err_o(check_o), .windowed, .grant(idle_grant), .idle_left, .settle, .vref_move,
     .rx_parity(parity), .applied, .test_on, .direct(direct_pins), .quiet(quiet_pins),
     .codes_even, .codes_odd, .use_word, .done(engine_done), .pass_e, .pass_o,
     .majority, .majority_o, .align_found, .align_latency);
@@ -411,7 +412,7 @@ module desmo_host (
     .write_trial, .trial_pin, .trial_delay_in(trial_delay), .trial_vref_e_in, .trial_vref_o_in(trial_vref_o),
     .search_write, .search_vref_e,
     .delay(rx_delay), .vref_e(rx_vref_e), .vref_o(rx_vref_o), .tables, .latencies,
-    .trial_vref_e, .target_vref_e, .data_vref_e,
+    .trial_vref_e, .target_vref_e, .data_vref_e, .vref_move,
     .read_pin(register_pin), .record, .unit_pin(scan_read_pin), .unit_record);
 
   // DATA PATH

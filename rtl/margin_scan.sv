@@ -206,6 +206,11 @@ module margin_scan (
     logic             side, outside;
     logic [7:0]       stepped;
     logic [6:0]       t [2];
+    int               i;
+    // every temporary set on every path, so that synthesis keeps no loop through them
+    outside = 1'b0;
+    stepped = '0;
+    i = 0;
     s = trial_state;
     d = trial_data;
     finished = flags(s, FINISHED);
@@ -228,7 +233,6 @@ module margin_scan (
         SEARCH: begin
           side = finished[{1'b0, s[TURN]}] && (!s[AXIS] || finished[{1'b1, s[TURN]}]) ? !s[TURN] : s[TURN];
           for (int k = 0; k < 2; k++) begin
-            int i;
             i = 2 * k + int'(side);
             busy_searchers[k] = !finished[i] && (s[AXIS] || k == 0);
             t[k] = tested[i] ? middle(inner_of(s, i), outer_of(s, i)) : {7{side}};
@@ -253,7 +257,6 @@ module margin_scan (
           side = s[REPEAT];
           outside = s[REPEAT + 1];
           for (int k = 0; k < 2; k++) begin
-            int i;
             i = 2 * k + int'(side);
             stepped = moved_code(outside ? outer_of(s, i) : inner_of(s, i), side == outside, 8'd2);
             t[k] = stepped[6:0];
@@ -350,6 +353,13 @@ module margin_scan (
     logic             axis, wrong;
     logic [6:0]       answered [2];
     logic [6:0]       half;
+    logic [7:0]       probe;
+    logic             probe_failed, was_tested;
+    int               i;
+    probe = '0;
+    probe_failed = 1'b0;
+    was_tested = 1'b0;
+    i = 0;
     n = head;
     unused_probe_end = 2'b00;
     restarted = 1'b0;
@@ -378,8 +388,6 @@ module margin_scan (
         // edge's first failing code, a passing one its last passing code.
         if (seeded && mode == LINE_MODE) begin
           for (int k = 0; k < 2; k++) begin
-            logic [7:0] probe;
-            logic       probe_failed;
             probe = moved_code(data[6:0], k == 1, half > 7'd2 ? {1'b0, half - 7'd2} : 8'd0);
             probe_failed = k == 0 ? probe_low_failed[pass_pin] : probe_high_failed[pass_pin];
             if (probe_failed) n[SEARCHERS + SEARCHER * k + 7 +: 8] = {1'b1, probe[6:0]};
@@ -402,8 +410,6 @@ module margin_scan (
               SEARCH: begin
                 for (int k = 0; k < 2; k++)
                   if (answered_busy[k]) begin
-                    int   i;
-                    logic was_tested;
                     i = 2 * k + int'(answered_side);
                     was_tested = head[SEARCHERS + SEARCHER * i + TESTED];
                     if (verdict[k]) n[SEARCHERS + SEARCHER * i +: 7] = answered[k];

@@ -54,6 +54,7 @@ module pin_bank (
   output logic [62:0]  trial_vref_e,
   output logic [62:0]  target_vref_e,                  // what an applied pin's VREF E follows
   output logic [62:0]  data_vref_e,
+  output logic [2:0]   vref_move,                      // bit length of the largest live VREF move at the last edge, from flops
 
   // READ PORTS
   input  logic [3:0]   read_pin,
@@ -158,6 +159,35 @@ module pin_bank (
       high_target[7 * p +: 7] <= high_sum[7] ? 7'd127 : high_sum[6:0];
     end
 
+  // VREF MOVES
+  // Every change of a live VREF, whatever unit or data write made it, is measured here, so
+  // that the engine waits out the DAC's settling of the move. A unit that hands the pins
+  // to another returns their VREFs to the data codes without a trial write or a start.
+  // One subtractor a slicer: a fall of |d| codes is bounded by the bit length of ~d plus
+  // one, which overstates it by a bit unless |d| is a power of two.
+  logic [62:0] next_vref_e, next_vref_o;
+  logic [6:0]  rise_or, fall_or;
+  logic        any_fall;
+
+  always_comb begin
+    rise_or = '0;
+    fall_or = '0;
+    any_fall = 1'b0;
+    for (int p = 0; p < PINS; p++) begin
+      logic [6:0] e, o;
+      logic [7:0] de, d_o;
+      e = applied[p] ? target_vref_e[7 * p +: 7] : shown_vref_e[7 * p +: 7];
+      o = applied[p] && live_mode == TRIAL ? trial_vref_o[7 * p +: 7] : shown_vref_o[7 * p +: 7];
+      next_vref_e[7 * p +: 7] = e;
+      next_vref_o[7 * p +: 7] = o;
+      de = {1'b0, e} - {1'b0, vref_e[7 * p +: 7]};
+      d_o = {1'b0, o} - {1'b0, vref_o[7 * p +: 7]};
+      rise_or = rise_or | (de[7] ? 7'd0 : de[6:0]) | (d_o[7] ? 7'd0 : d_o[6:0]);
+      fall_or = fall_or | (de[7] ? ~de[6:0] : 7'd0) | (d_o[7] ? ~d_o[6:0] : 7'd0);
+      any_fall = any_fall | de[7] | d_o[7];
+    end
+  end
+
   always_ff @(posedge clk)
     for (int p = 0; p < PINS; p++) begin
       logic [6:0] target, now, base;
@@ -180,11 +210,37 @@ module pin_bank (
         vref_o[7 * p +: 7] <= 7'd64;
       end else begin
         delay[7 * p +: 7] <= far ? now ^ 7'd64 : target;
-        vref_e[7 * p +: 7] <= applied[p] ? target_vref_e[7 * p +: 7] : shown_vref_e[7 * p +: 7];
-        vref_o[7 * p +: 7] <= applied[p] && live_mode == TRIAL ? trial_vref_o[7 * p +: 7]
-                                                                 : shown_vref_o[7 * p +: 7];
+        vref_e[7 * p +: 7] <= next_vref_e[7 * p +: 7];
+        vref_o[7 * p +: 7] <= next_vref_o[7 * p +: 7];
       end
     end
+
+  // The OR of the moves is registered at the edge that makes them, and their bit length
+  // is formed after it.
+  logic [6:0] rise_q, fall_q;
+  logic       fall_any_q;
+
+  always_ff @(posedge clk)
+    if (!rst_n) begin
+      rise_q <= '0;
+      fall_q <= '0;
+      fall_any_q <= 1'b0;
+    end else begin
+      rise_q <= rise_or;
+      fall_q <= fall_or;
+      fall_any_q <= any_fall;
+    end
+
+  always_comb begin
+    logic [2:0] rise_bits, fall_bits;
+    rise_bits = '0;
+    fall_bits = fall_any_q ? 3'd1 : 3'd0;
+    for (int k = 0; k < 7; k++) begin
+      if (rise_q[k]) rise_bits = 3'(k + 1);
+      if (fall_q[k]) fall_bits = k == 6 ? 3'd7 : 3'(k + 2);
+    end
+    vref_move = rise_bits > fall_bits ? rise_bits : fall_bits;
+  end
 
   always_comb
     for (int p = 0; p < PINS; p++) begin

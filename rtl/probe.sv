@@ -38,6 +38,7 @@ module probe #(
   input  logic        grant,
   input  logic [6:0]  idle_left,
   input  logic [5:0]  settle,                          // DAC settling to 1 mV after a full-scale step, words
+  input  logic [2:0]  vref_move,                       // bit length of the largest live VREF move at the last edge
   input  logic        rx_parity,                       // parity of the word of rx_dec
   output logic [8:0]  applied,                         // live codes follow the trial codes
   output logic        test_on,
@@ -263,12 +264,18 @@ module probe #(
       else need <= on_start;
     end
 
+  // A live VREF move that no cause above declared (a unit handing the pins back to their
+  // data codes) loads the wait itself at the edge after the move; its own word never counts.
+  logic [6:0] on_move;
+  assign on_move = vref_move != 3'd0 ? settle_three[vref_move] : 7'd0;
+
   always_ff @(posedge clk)
     if (!rst_n) wait_words <= '0;
     else begin
-      logic [6:0] left;
+      logic [6:0] left, most;
       left = wait_words != 7'd0 ? wait_words - 7'd1 : 7'd0;
-      wait_words <= need > left ? need : left;
+      most = need > left ? need : left;
+      wait_words <= on_move > most ? on_move : most;
     end
 
   // COUNTED WORDS
@@ -278,7 +285,7 @@ module probe #(
   logic       codes_ok, count_now;
   logic [6:0] ok_history;                              // ok_history[k]: codes_ok k + 1 cycles ago
 
-  assign codes_ok = busy && live && !went_live && wait_words == 7'd0;
+  assign codes_ok = busy && live && !went_live && wait_words == 7'd0 && vref_move == 3'd0;
 
   always_ff @(posedge clk)
     if (!rst_n || (start && !busy)) ok_history <= '0;

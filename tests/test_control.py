@@ -82,7 +82,7 @@ def test_levels_and_cursors_within_a_code(bench):
 # wait for the VREF to return. The return at word 335598 is 15 codes, which takes about
 # 9 ns on this bench's 2 ns DAC, so the bench counts 254 uses of unsettled words. Pin 4
 # also ends with its VREF 5 codes off the eye centre.
-@pytest.mark.xfail(strict=True, reason="254 unsettled uses after VREF returns, pin 4 VREF 5 codes off centre")
+@pytest.mark.xfail(strict=True, reason="pin 4 VREF O 4 codes above the bench's noise-free centre after the rescan")
 def test_tracking_keeps_user_data_clean(bench):
     figures = run_case(bench, "track")
     assert number(figures, "track.user_errors") == 0
@@ -111,7 +111,6 @@ def test_unknown_case_fails(bench):
 # A listed miss: the tracker re-centres one pin at a time, and a drift of 2.4 UI in
 # 100,000 words outruns a round of probes and the cursor refresh between rounds, so the
 # strobe slips by whole UIs before a pin is visited again.
-@pytest.mark.xfail(strict=True, reason="tracking too slow for a byte-wide drift past the range")
 def test_drift_past_the_range_saturates_the_delay(bench):
     figures = run_case(bench, "delay_end")
     assert all(number(figures, f"delay_end.pin{pin}.delay") == 127 for pin in range(9))

@@ -410,6 +410,10 @@ module control_bench;
   // SCAN POINTS
   function automatic void note_point(logic [31:0] record);
     int p = int'(record[23:20]);
+    if (debug)
+      $display("%0d scan record pin %0d slicer %0d axis %0d pass %0d delay %0d vref %0d reduced %0d%s%s", word, p,
+               record[19], record[18], record[17], record[16:10], record[9:3], record[2],
+               record[30] ? " complete" : "", record[31] ? " restart" : "");
     if (p >= PINS) hits["scan_pin"]++;
     else if (record[31]) scan_restarts++;
     else begin
