@@ -266,18 +266,36 @@ Control logic
   all pins) and the engine waits out its settling from the edge after it.
   Long runs on the ss, tt and ff characterisations of the last CI run then
   held 0 unsettled uses and 0 errors, and the delay_end case of the control
-  testbench, a listed miss before, now reaches code 127 on every pin.
+  testbench, a listed miss before, now reaches code 127 on every pin. The
+  track case then still ended with pin 4's VREF O 4 codes above the
+  testbench's eye centre (3 allowed). With the later timing changes below
+  (a word more of wait after a measured move, a bound that may overstate a
+  fall by a bit) it ends on the centre (VREF 58, eye 10 to 106) and the case
+  passes; which change moved it was not isolated.
 * **Move measure on the critical path.** The first move measure (two
   subtractors a slicer, OR, bit length, all before one flop) missed 1 GHz
-  at ss by 119 to 137 ps. One subtractor a slicer (a fall bounded by the
-  bit length of its complement plus one) and a flop on the OR of the moves,
-  with the bit length formed after it, took it off the list of failing
-  paths at the same timing of the wait.
+  at ss by 119 to 137 ps, and forming the bit length after a flop put the
+  wait at −0.21 ns. The measure now takes one subtractor a slicer (a fall is
+  bounded by the bit length of its complement plus one), registers the OR
+  of the moves and then the bit length, and the engine counts no word from
+  the move until the wait it needs is loaded, a word later than before.
+  The engine's need compares its four causes side by side.
 * **Logic loops in margin_scan.** yosys found 337 loops through the
   block-local temporaries of margin_scan's two combinational blocks (the
   searcher index, the stepped code, the probe code), which were set only on
   some paths, so synthesis kept their old values. Each temporary is now set
   at the top of its block; make synth reports no loop.
+* **One mode flop for every live code.** The live mode was a single flop
+  that fanned out to all 189 live code bits through five buffers (300 ps at
+  ss), which put the VREF bound at −0.086 ns and the live delay codes at
+  −0.077 ns. Each pin now registers its own selects from the engine's
+  applying pins and the unregistered mode, and the bound reads the trial
+  codes with a single probe-mode flop.
+* **Late bit in the table look-up.** The newest transition of a half-word's
+  last UI comes from the gear's register, and decoding it missed 2 GHz by
+  7 to 26 ps. Both halves of the table are now read ahead, the transitions
+  of the other UIs are registered a cycle early, and the late one only
+  selects (+31 ps).
 * **Adders as ripple carries.** make synth mapped adders with its own ABC
   script as ripple chains (the floor accumulator of ds_solver at −0.225 ns).
   It now maps them to Kogge-Stone carries as the kit's flow does by default:

@@ -56,8 +56,8 @@ it sampled. Every pattern of the logic repeats in 16 UI and the PRBS check needs
 reference, so the logic needs L modulo 16 only. LATENCY reports it in 24..39, because
 the bench returns a decision four words after it is taken.
 
-A point's command reaches the engine a cycle after the unit issues it, and the engine's
-``applied`` pins and the live mode are registered, so the live codes change two cycles
+A point's command reaches the engine a cycle after the unit issues it, and the pin bank
+registers each pin's applied flag and live mode, so the live codes change two cycles
 after the engine decides to apply them. A word of ``rx_dec`` counts only when the
 point's codes were live and settled over the words that its instants and the strobe
 path's flight reach (three words, five for PRBS, whose check spans two words of
@@ -382,9 +382,6 @@ Known limits
   entry in one cycle), the pin bank's live delay codes (-0.077 ns) and the solver's
   level and bound registers (-0.074 ns). ABC moves these by tens of picoseconds between
   near-equal netlists.
-- In the control testbench's ``track`` case, pin 4's VREF O ends 4 codes above the
-  testbench's noise-free eye centre after the rescan, one more than the case allows (a
-  listed miss in ``tests/test_control.py``). The cause is not yet found.
 - The logic counts every word of a point, over several slots, while the last run at the
   point's codes may be shorter than a PRBS7 period when a large VREF move eats the slot.
 - A VREF edge that lies just past code 127 is measured at code 126 or 127 (the noise

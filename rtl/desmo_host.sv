@@ -77,15 +77,16 @@ module desmo_host (
   logic [1:0]  engine_kind, engine_length;
   logic [2:0]  engine_pattern, engine_step;
   logic [3:0]  engine_arg, align_latency;
-  logic [8:0]  engine_pins, engine_direct, unit_pins, applied, pass_e, pass_o, majority, majority_o;
+  logic [8:0]  engine_pins, engine_direct, unit_pins, applying, pass_e, pass_o, majority, majority_o;
   logic [8:0]  check_e, check_o, use_word, direct_pins, quiet_pins;
   logic        engage, test_on, windowed;
   logic [6:0]  idle_left;
   logic [23:0] codes_even, codes_odd;
-  logic [62:0] trial_vref_e, target_vref_e, data_vref_e;
+  logic [62:0] trial_vref_e, data_vref_e;
   logic [35:0] latencies;
   logic [215:0] tables;
-  logic [1:0]  live_mode, live_mode_q;
+  logic [1:0]  live_mode;
+  logic        probe_mode;
 
   // units that drive the engine, one at a time
   logic        scan_engage, scan_point, scan_vref, scan_trial_vref;
@@ -102,6 +103,7 @@ module desmo_host (
   logic [8:0]  latency_odd;
   logic [8:0]  tracked, following, nudge_up, nudge_down, at_top, at_bottom;
   logic        write_trial;
+  logic        vref_moved;
   logic [2:0]  vref_move;
 
   always_comb begin
@@ -148,10 +150,10 @@ module desmo_host (
 
   assign engage = cursor_engage || scan_engage || probe_engage;
 
-  // registered beside the engine's applied pins
+  // registered beside the pin bank's selects
   always_ff @(posedge clk)
-    if (!rst_n) live_mode_q <= TRIAL;
-    else live_mode_q <= live_mode;
+    if (!rst_n) probe_mode <= 1'b0;
+    else probe_mode <= live_mode[1];
 
   logic engine_abort, seq_abort, track_abort;
   assign engine_abort = seq_abort || track_abort || train;
@@ -194,9 +196,9 @@ module desmo_host (
     .start(start_q), .kind_in(kind_q), .pattern_in(pattern_q), .arg_in(arg_q),
     .pins_in(pins_q), .direct_in(direct_q), .length_in(length_q), .vref_in(vref_q), .jump_in(jump_q),
     .step_in(step_q), .engage, .unit_pins, .trial_write(write_trial), .trial_vref(scan_trial_vref),
-    .sel(seq_pin), .latencies, .trial_vref_e(target_vref_e), .data_vref_e, .dec(rx_dec),
-    .err_e(check_e), .err_o(check_o), .windowed, .grant(idle_grant), .idle_left, .settle, .vref_move,
-    .rx_parity(parity), .applied, .test_on, .direct(direct_pins), .quiet(quiet_pins),
+    .sel(seq_pin), .latencies, .trial_vref_e, .probe_mode, .data_vref_e, .dec(rx_dec),
+    .err_e(check_e), .err_o(check_o), .windowed, .grant(idle_grant), .idle_left, .settle, .vref_moved, .vref_move,
+    .rx_parity(parity), .applying, .test_on, .direct(direct_pins), .quiet(quiet_pins),
     .codes_even, .codes_odd, .use_word, .done(engine_done), .pass_e, .pass_o,
     .majority, .majority_o, .align_found, .align_latency);
 
@@ -398,7 +400,7 @@ module desmo_host (
   assign unused_write_bit = reg_wdata[15];
 
   pin_bank bank (
-    .clk, .rst_n, .init(init_pins), .start_delay, .applied, .show(show_data), .live_mode(live_mode_q), .phase_offset,
+    .clk, .rst_n, .init(init_pins), .start_delay, .applying, .show(show_data), .live_mode, .phase_offset,
     .nudge_up, .nudge_down,
     .at_top, .at_bottom,
     .host_write, .host_pin(register_pin), .host_field(register_field), .host_data(reg_wdata[14:0]),
@@ -412,7 +414,7 @@ module desmo_host (
     .write_trial, .trial_pin, .trial_delay_in(trial_delay), .trial_vref_e_in, .trial_vref_o_in(trial_vref_o),
     .search_write, .search_vref_e,
     .delay(rx_delay), .vref_e(rx_vref_e), .vref_o(rx_vref_o), .tables, .latencies,
-    .trial_vref_e, .target_vref_e, .data_vref_e, .vref_move,
+    .trial_vref_e, .data_vref_e, .vref_moved, .vref_move,
     .read_pin(register_pin), .record, .unit_pin(scan_read_pin), .unit_record);
 
   // DATA PATH

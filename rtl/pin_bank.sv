@@ -6,9 +6,9 @@ module pin_bank (
   // WHOLE BYTE
   input  logic         init,                           // start codes and the two-level table on every pin
   input  logic [6:0]   start_delay,
-  input  logic [8:0]   applied,                        // live codes follow the test codes, else the data codes
+  input  logic [8:0]   applying,                       // from the next edge live codes follow the test codes
   input  logic         show,                           // the data codes may reach the live codes
-  input  logic [1:0]   live_mode,                      // test codes: trial, search, low or high probe
+  input  logic [1:0]   live_mode,                      // test codes from the next edge: trial, search, low or high probe
   input  logic [5:0]   phase_offset,                   // search: delay code less data code, signed
   input  logic [8:0]   nudge_up,                       // data delay two codes up, held at the range end
   input  logic [8:0]   nudge_down,
@@ -52,9 +52,9 @@ module pin_bank (
   output logic [215:0] tables,
   output logic [35:0]  latencies,
   output logic [62:0]  trial_vref_e,
-  output logic [62:0]  target_vref_e,                  // what an applied pin's VREF E follows
   output logic [62:0]  data_vref_e,
-  output logic [2:0]   vref_move,                      // bit length of the largest live VREF move at the last edge, from flops
+  output logic         vref_moved,                     // a live VREF moved at the last edge
+  output logic [2:0]   vref_move,                      // bit length of the largest such move, a cycle later
 
   // READ PORTS
   input  logic [3:0]   read_pin,
@@ -64,7 +64,7 @@ module pin_bank (
 
   localparam int PINS = 9;
   localparam logic [23:0] TWO_LEVEL = {12'o7777, 12'o0000};
-  localparam logic [1:0] TRIAL = 2'd0, SEARCH = 2'd1, PROBE_HIGH = 2'd3;
+  localparam logic [1:0] TRIAL = 2'd0, SEARCH = 2'd1, PROBE_LOW = 2'd2, PROBE_HIGH = 2'd3;
 
   logic [62:0] data_delay, data_vref_o, trial_delay, trial_vref_o, width;
 
@@ -134,9 +134,22 @@ module pin_bank (
   // with its trial VREF E; in a probe its data delay moved half its width less two codes
   // to one side. A delay code moves by at most 64 between words, so a longer move takes
   // two words: flipping bit 6 is exactly the step of 64 toward the target then.
-  always_comb
+  // Each pin registers its own selects, because one mode flop fanned out to every live
+  // code bit took a third of the cycle in buffers.
+  logic [8:0] follow_e, follow_o;                      // VREF E, VREF O at the trial code
+  logic [2:0] delay_select [PINS];                     // {applied, mode}
+
+  always_ff @(posedge clk)
     for (int p = 0; p < PINS; p++)
-      target_vref_e[7 * p +: 7] = live_mode[1] ? shown_vref_e[7 * p +: 7] : trial_vref_e[7 * p +: 7];
+      if (!rst_n) begin
+        follow_e[p] <= 1'b0;
+        follow_o[p] <= 1'b0;
+        delay_select[p] <= '0;
+      end else begin
+        follow_e[p] <= applying[p] && !live_mode[1];
+        follow_o[p] <= applying[p] && live_mode == TRIAL;
+        delay_select[p] <= {applying[p], live_mode};
+      end
 
   // Each pin's search and probe targets are registered ahead of use, which keeps the
   // offset adders out of the path from the live mode to the live codes. A target is a
@@ -176,8 +189,8 @@ module pin_bank (
     for (int p = 0; p < PINS; p++) begin
       logic [6:0] e, o;
       logic [7:0] de, d_o;
-      e = applied[p] ? target_vref_e[7 * p +: 7] : shown_vref_e[7 * p +: 7];
-      o = applied[p] && live_mode == TRIAL ? trial_vref_o[7 * p +: 7] : shown_vref_o[7 * p +: 7];
+      e = follow_e[p] ? trial_vref_e[7 * p +: 7] : shown_vref_e[7 * p +: 7];
+      o = follow_o[p] ? trial_vref_o[7 * p +: 7] : shown_vref_o[7 * p +: 7];
       next_vref_e[7 * p +: 7] = e;
       next_vref_o[7 * p +: 7] = o;
       de = {1'b0, e} - {1'b0, vref_e[7 * p +: 7]};
@@ -194,13 +207,13 @@ module pin_bank (
       logic [7:0] gap;
       logic       far;
       base = shown_delay[7 * p +: 7];
-      case (live_mode)
-        TRIAL: target = trial_delay[7 * p +: 7];
-        SEARCH: target = search_target[7 * p +: 7];
-        PROBE_HIGH: target = high_target[7 * p +: 7];
-        default: target = low_target[7 * p +: 7];
+      case (delay_select[p])
+        {1'b1, TRIAL}: target = trial_delay[7 * p +: 7];
+        {1'b1, SEARCH}: target = search_target[7 * p +: 7];
+        {1'b1, PROBE_HIGH}: target = high_target[7 * p +: 7];
+        {1'b1, PROBE_LOW}: target = low_target[7 * p +: 7];
+        default: target = base;
       endcase
-      if (!applied[p]) target = base;
       now = delay[7 * p +: 7];
       gap = {1'b0, target} - {1'b0, now};
       far = gap[7] ? !gap[6] : gap[6] && gap[5:0] != 6'd0;
@@ -216,7 +229,7 @@ module pin_bank (
     end
 
   // The OR of the moves is registered at the edge that makes them, and their bit length
-  // is formed after it.
+  // a cycle later.
   logic [6:0] rise_q, fall_q;
   logic       fall_any_q;
 
@@ -231,16 +244,20 @@ module pin_bank (
       fall_any_q <= any_fall;
     end
 
-  always_comb begin
-    logic [2:0] rise_bits, fall_bits;
-    rise_bits = '0;
-    fall_bits = fall_any_q ? 3'd1 : 3'd0;
-    for (int k = 0; k < 7; k++) begin
-      if (rise_q[k]) rise_bits = 3'(k + 1);
-      if (fall_q[k]) fall_bits = k == 6 ? 3'd7 : 3'(k + 2);
+  assign vref_moved = rise_q != 7'd0 || fall_any_q;
+
+  always_ff @(posedge clk)
+    if (!rst_n) vref_move <= '0;
+    else begin
+      logic [2:0] rise_bits, fall_bits;
+      rise_bits = '0;
+      fall_bits = fall_any_q ? 3'd1 : 3'd0;
+      for (int k = 0; k < 7; k++) begin
+        if (rise_q[k]) rise_bits = 3'(k + 1);
+        if (fall_q[k]) fall_bits = k == 6 ? 3'd7 : 3'(k + 2);
+      end
+      vref_move <= rise_bits > fall_bits ? rise_bits : fall_bits;
     end
-    vref_move = rise_bits > fall_bits ? rise_bits : fall_bits;
-  end
 
   always_comb
     for (int p = 0; p < PINS; p++) begin

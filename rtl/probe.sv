@@ -28,6 +28,7 @@ module probe #(
   // PINS
   input  logic [35:0] latencies,
   input  logic [62:0] trial_vref_e,
+  input  logic        probe_mode,                      // the live codes are a probe's, at the data VREFs
   input  logic [62:0] data_vref_e,
   input  logic [71:0] dec,
   input  logic [8:0]  err_e,
@@ -38,9 +39,10 @@ module probe #(
   input  logic        grant,
   input  logic [6:0]  idle_left,
   input  logic [5:0]  settle,                          // DAC settling to 1 mV after a full-scale step, words
-  input  logic [2:0]  vref_move,                       // bit length of the largest live VREF move at the last edge
+  input  logic        vref_moved,                      // a live VREF moved at the last edge
+  input  logic [2:0]  vref_move,                       // bit length of that move, a cycle later
   input  logic        rx_parity,                       // parity of the word of rx_dec
-  output logic [8:0]  applied,                         // live codes follow the trial codes
+  output logic [8:0]  applying,                        // live codes follow the trial codes from the next edge
   output logic        test_on,
   output logic [8:0]  direct,
   output logic [8:0]  quiet,
@@ -151,8 +153,9 @@ module probe #(
     else full_three <= at_least_three({1'b0, settle});
 
   // VREF BOUND
-  // Largest distance of an engaged trial VREF E from its data code, as a bit length.
-  // Slicer O stays at its data code except in points marked vref. The bound is a cycle
+  // Largest distance of an engaged trial VREF E from its data code, as a bit length; a
+  // probe keeps the data VREFs. Slicer O stays at its data code except in points marked
+  // vref. The bound is a cycle
   // old, which is safe because a trial write that moves a VREF waits a full SETTLE.
   logic [6:0] distance_or;
   logic [2:0] bound_bits, bound_now, bound_comb;
@@ -162,16 +165,34 @@ module probe #(
     if (!rst_n) bound_pins <= '0;
     else bound_pins <= unit_pins;
 
+  // One subtractor a pin: a trial below its data code by |d| is bounded by the bit length
+  // of ~d plus one, as in the pin bank's move measure.
+  logic [6:0] below_or;
+  logic [2:0] below_bits;
+  logic       any_below;
+
   always_comb begin
     distance_or = '0;
+    below_or = '0;
+    any_below = 1'b0;
     for (int p = 0; p < PINS; p++) begin
-      logic [6:0] a, b;
-      a = trial_vref_e[7 * p +: 7];
-      b = data_vref_e[7 * p +: 7];
-      if (bound_pins[p]) distance_or = distance_or | (a > b ? a - b : b - a);
+      logic [7:0] d;
+      d = {1'b0, trial_vref_e[7 * p +: 7]} - {1'b0, data_vref_e[7 * p +: 7]};
+      if (bound_pins[p]) begin
+        distance_or = distance_or | (d[7] ? 7'd0 : d[6:0]);
+        below_or = below_or | (d[7] ? ~d[6:0] : 7'd0);
+        any_below = any_below | d[7];
+      end
     end
     bound_comb = 3'd0;
-    for (int k = 0; k < 7; k++) if (distance_or[k]) bound_comb = 3'(k + 1);
+    below_bits = any_below ? 3'd1 : 3'd0;
+    if (!probe_mode) begin
+      for (int k = 0; k < 7; k++) begin
+        if (distance_or[k]) bound_comb = 3'(k + 1);
+        if (below_or[k]) below_bits = k == 6 ? 3'd7 : 3'(k + 2);
+      end
+      if (below_bits > bound_comb) bound_comb = below_bits;
+    end
   end
 
   always_ff @(posedge clk)
@@ -186,8 +207,8 @@ module probe #(
   // SLOT WINDOW
   // In a granted slot the trials go live from the fifth word, once the last user word has
   // been sampled. The window closes restore words before the slot ends: four, or the DAC
-  // settling of the largest VREF move made in the slot plus two. applied is registered,
-  // so the data codes are back two words before the end, or settled by it. A VREF between
+  // settling of the largest VREF move made in the slot plus two. The pin bank registers
+  // applying, so the data codes are back two words before the end, or settled by it. A VREF between
   // two trials lies within that move too. The window closes once a slot.
   logic       closed, window, open_now, engaged_window, window_q;
   logic [2:0] slot_bits;
@@ -211,14 +232,11 @@ module probe #(
     else if (engage && windowed && idle_left != 7'd0 && !open_now && idle_left <= 7'd62) closed <= 1'b1;
   assign window = !windowed || (open_now && !closed);
   assign engaged_window = engage && window;
+  assign applying = {PINS{engaged_window}} & unit_pins;
+
   always_ff @(posedge clk)
-    if (!rst_n) begin
-      applied <= '0;
-      window_q <= 1'b0;
-    end else begin
-      applied <= {PINS{engaged_window}} & unit_pins;
-      window_q <= engaged_window;
-    end
+    if (!rst_n) window_q <= 1'b0;
+    else window_q <= engaged_window;
 
   assign test_on = engage && idle_left > 7'd1;
 
@@ -250,7 +268,18 @@ module probe #(
     if (!rst_n) live_settle <= 7'd3;
     else live_settle <= settle_three[vref_point ? 3'd7 : bound_now];
 
-  // the three comparisons side by side
+  // A live VREF move that no cause above declared (a unit handing the pins back to their
+  // data codes) counts as a cause of its own once its size is known, a cycle after the
+  // move. No word counts from the move until its wait is loaded.
+  logic [6:0] on_move;
+  logic       move_sized;
+  assign on_move = vref_move != 3'd0 ? settle_three[vref_move] : 7'd0;
+
+  always_ff @(posedge clk)
+    if (!rst_n) move_sized <= 1'b0;
+    else move_sized <= vref_move != 3'd0;
+
+  // the six comparisons side by side
   always_ff @(posedge clk)
     if (!rst_n) need <= '0;
     else begin
@@ -259,23 +288,18 @@ module probe #(
       on_write = trial_write ? (trial_vref ? full_three : 7'd3) : 7'd0;
       on_start = start && !busy ? (step_in != 3'd0 ? settle_three[step_in] : jump_in || vref_in ? full_three : 7'd3)
                                 : 7'd0;
-      if (on_live >= on_write && on_live >= on_start) need <= on_live;
-      else if (on_write >= on_start) need <= on_write;
-      else need <= on_start;
+      if (on_live >= on_write && on_live >= on_start && on_live >= on_move) need <= on_live;
+      else if (on_write >= on_start && on_write >= on_move) need <= on_write;
+      else if (on_start >= on_move) need <= on_start;
+      else need <= on_move;
     end
-
-  // A live VREF move that no cause above declared (a unit handing the pins back to their
-  // data codes) loads the wait itself at the edge after the move; its own word never counts.
-  logic [6:0] on_move;
-  assign on_move = vref_move != 3'd0 ? settle_three[vref_move] : 7'd0;
 
   always_ff @(posedge clk)
     if (!rst_n) wait_words <= '0;
     else begin
-      logic [6:0] left, most;
+      logic [6:0] left;
       left = wait_words != 7'd0 ? wait_words - 7'd1 : 7'd0;
-      most = need > left ? need : left;
-      wait_words <= on_move > most ? on_move : most;
+      wait_words <= need > left ? need : left;
     end
 
   // COUNTED WORDS
@@ -285,7 +309,8 @@ module probe #(
   logic       codes_ok, count_now;
   logic [6:0] ok_history;                              // ok_history[k]: codes_ok k + 1 cycles ago
 
-  assign codes_ok = busy && live && !went_live && wait_words == 7'd0 && vref_move == 3'd0;
+  assign codes_ok = busy && live && !went_live && wait_words == 7'd0 && !vref_moved && vref_move == 3'd0
+                    && !move_sized;
 
   always_ff @(posedge clk)
     if (!rst_n || (start && !busy)) ok_history <= '0;

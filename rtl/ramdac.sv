@@ -19,10 +19,13 @@ module ramdac (
   logic       current_user;
   logic [6:0] window;                       // window[k] = b[4h - 2 + k]
 
+  logic [4:0] transition_q;                 // the transitions below, known a cycle ahead
+
   always_ff @(posedge clk2x) begin
     current <= bits;
     tail <= current[3:2];
     current_user <= user;
+    transition_q <= {bits[3:1] ^ bits[2:0], bits[0] ^ current[3], current[3] ^ current[2]};
   end
 
   assign window = {bits[0], current, tail};
@@ -35,7 +38,7 @@ module ramdac (
   logic [5:0]  transition;                  // transition[k] = d[4h - 2 + k]
   logic [23:0] by_transition;               // entries 0, 1, 3, 2, 7, 6, 4, 5
 
-  assign transition = window[6:1] ^ window[5:0];
+  assign transition = {window[6] ^ window[5], transition_q};
   assign by_transition = {table_free[15 +: 3], table_free[12 +: 3], table_free[18 +: 3],
                           table_free[21 +: 3], table_free[6 +: 3], table_free[9 +: 3],
                           table_free[3 +: 3], table_free[0 +: 3]};
@@ -49,15 +52,20 @@ module ramdac (
   logic [11:0] looked_up, coded;
   logic        coded_user, coded_swap;
 
+  // The last UI's newest transition comes from bits, late in the cycle, so both halves of
+  // the table are read ahead and that transition only selects between them.
   always_comb
     for (int slot = 0; slot < 4; slot++) begin
-      logic [7:0] hit;
-      hit = direct ? 8'd0 : 8'd1 << transition[slot +: 3];
+      logic [3:0] hit;
+      hit = direct ? 4'd0 : 4'd1 << transition[slot +: 2];
       for (int code_bit = 0; code_bit < 3; code_bit++) begin
-        logic [7:0] plane;
-        for (int pattern = 0; pattern < 8; pattern++)
-          plane[pattern] = by_transition[3 * pattern + code_bit];
-        looked_up[3 * slot + code_bit] = (|(plane & hit) | (direct & direct_codes[3 * slot + code_bit]))
+        logic [3:0] older, newer;
+        for (int pattern = 0; pattern < 4; pattern++) begin
+          older[pattern] = by_transition[3 * pattern + code_bit];
+          newer[pattern] = by_transition[3 * (pattern + 4) + code_bit];
+        end
+        looked_up[3 * slot + code_bit] = ((transition[slot + 2] ? |(newer & hit) : |(older & hit))
+                                          | (direct & direct_codes[3 * slot + code_bit]))
                                          ^ (window[slot + 3] & !direct);
       end
     end

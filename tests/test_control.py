@@ -82,7 +82,6 @@ def test_levels_and_cursors_within_a_code(bench):
 # wait for the VREF to return. The return at word 335598 is 15 codes, which takes about
 # 9 ns on this bench's 2 ns DAC, so the bench counts 254 uses of unsettled words. Pin 4
 # also ends with its VREF 5 codes off the eye centre.
-@pytest.mark.xfail(strict=True, reason="pin 4 VREF O 4 codes above the bench's noise-free centre after the rescan")
 def test_tracking_keeps_user_data_clean(bench):
     figures = run_case(bench, "track")
     assert number(figures, "track.user_errors") == 0
