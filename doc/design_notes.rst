@@ -168,6 +168,24 @@ Solver logic
 * **Slack.** The 22-bit add and compare missed 1 GHz at ss by 183 ps when
   the adders were extracted as ripple adders. The paths were split with
   registers.
+* **Solver inside desmo_host at 1 GHz.** Synthesised with the whole design,
+  the solver missed 1 GHz by up to 74 ps (level look-up, E and F and the
+  lowest signals, the key unit). The fixes that held took logic off the
+  paths: the two levels are looked up in the fetch stage, E, F and the
+  lowest signal are queues of two because the sides take turns, the floor
+  has its own adder with its bit from a shift register, the key unit takes
+  two more steps for the centre need, and the check's margin is registered
+  ahead of the check. Every one of the 530 test solves gives the same table
+  in the same cycles, for 205 more cells.
+* **Swing in two stages.** Forming a trial's swing over two stages gave
+  wrong tables on 263 of 400 random solves, because the key unit reads it
+  one cycle after the table changes. The swing is the kept entries' swing
+  plus the moved entries', in one stage.
+* **One long path slows every path.** An eight-term sum pushed ABC's own
+  delay estimate to 1.2 ns, and ABC then relaxed every other path to match
+  (solver worst −395 ps). Moving a mux from in front of an adder did not
+  always help either, since ABC maps a bare adder as a ripple chain when it
+  sees slack.
 * **Serial engine, not kept.** One adder and one comparator time-shared over
   patterns and phases took ds_solver from 7,502 to 3,827 cells (+81 ps), exact
   on all 530 test solves, but about 200 cycles a table against 28. A byte's
@@ -279,7 +297,18 @@ Control logic
   bounded by the bit length of its complement plus one), registers the OR
   of the moves and then the bit length, and the engine counts no word from
   the move until the wait it needs is loaded, a word later than before.
-  The engine's need compares its four causes side by side.
+  Passing the measured move through the engine's need as a fourth cause
+  cost one word more a move, and the logic bench's table_swaps case then
+  saw no re-solve in the ramp or after the step. The measured move now
+  loads the wait itself, and the case passes again.
+* **Searcher trial in one cycle.** margin_scan chose a trial's side, its
+  two searchers and the step out from the ring entry, and summed the codes,
+  in one cycle (−80 ps at ss). The choice is now made the cycle before, the
+  one-code bracket check moved a stage earlier and is registered, and the
+  scan runs exactly the cycles it ran before (+52 ps worst). A variant that
+  read the pin's width a cycle early on every pass lengthened power-up by
+  4.8% and shifted the scans enough to change two testbench verdicts, so it
+  was dropped.
 * **Logic loops in margin_scan.** yosys found 337 loops through the
   block-local temporaries of margin_scan's two combinational blocks (the
   searcher index, the stepped code, the probe code), which were set only on
@@ -298,9 +327,10 @@ Control logic
   selects (+31 ps).
 * **Adders as ripple carries.** make synth mapped adders with its own ABC
   script as ripple chains (the floor accumulator of ds_solver at −0.225 ns).
-  It now maps them to Kogge-Stone carries as the kit's flow does by default:
-  −0.086 ns worst, 36,154 cells. ABC moves the worst paths by tens of
-  picoseconds between near-equal netlists.
+  It now maps them to Kogge-Stone carries as the kit's flow does by default
+  (−0.086 ns worst, 36,154 cells, before the fixes above and in the solver).
+  ABC moves the worst paths by tens of picoseconds between near-equal
+  netlists.
 
 Model
 -----

@@ -358,9 +358,9 @@ Synthesis
    * - figure
      - value
    * - cells
-     - 36,154, of which 6,481 flops
+     - 36,034, of which 6,646 flops
    * - setup slack, clk and clk2x
-     - -0.086 ns (VREF bound of ``probe``) and +0.003 ns
+     - +0.043 ns and +0.031 ns
    * - hold slack
      - +0.069 ns
 
@@ -371,17 +371,15 @@ Known limits
   6,224, and the control and data path keep their per-pin state in flops for byte-wide
   work: ``pin_bank`` 7,446 cells, ``cursor_est`` 6,530, ``margin_scan`` 6,297,
   ``probe`` 3,166, ``tracker`` 1,427, ``regs`` 820, ``seq`` 473 and the data path 2,777
-  (each module synthesised alone, before adders were mapped to Kogge-Stone carries). Three changes were synthesised on copies of earlier
-  sources, from 34,084 cells: keeping one pin's values in ``cursor_est`` and refreshing
-  one pin at a time in tracking (30,519 cells, at nine times the refresh time), then one
-  PRBS generator for the byte (30,331), then one trial register a pin for the delay or
-  slicer O's VREF (30,183). None of them is in the design.
-- Setup is not met. The worst paths are the VREF bound of the engine (-0.086 ns, from
-  the unit's pins through the distance of each trial VREF), the trial of a searcher in
-  ``margin_scan`` (-0.080 ns, the choice of side and the step out come from the ring
-  entry in one cycle), the pin bank's live delay codes (-0.077 ns) and the solver's
-  level and bound registers (-0.074 ns). ABC moves these by tens of picoseconds between
-  near-equal netlists.
+  (each module synthesised alone, before adders were mapped to Kogge-Stone carries).
+  Three changes were synthesised on copies of earlier sources, from 34,084 cells:
+  keeping one pin's values in ``cursor_est`` and refreshing one pin at a time in
+  tracking (30,519 cells, at nine times the refresh time), then one PRBS generator for
+  the byte (30,331), then one trial register a pin for the delay or slicer O's VREF
+  (30,183). None of them is in the design.
+- Setup is met with little margin (+43 ps at 1 GHz), and ABC moves such paths by tens
+  of picoseconds between near-equal netlists. The routed flow's own timing is what
+  counts.
 - The logic counts every word of a point, over several slots, while the last run at the
   point's codes may be shorter than a PRBS7 period when a large VREF move eats the slot.
 - A VREF edge that lies just past code 127 is measured at code 126 or 127 (the noise

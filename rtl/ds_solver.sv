@@ -51,14 +51,16 @@ module ds_solver (
     return entry_of(table_free, index[2:0]);
   endfunction
 
+  // Swing of an entry, |2 T[e] - 7|
+  function automatic logic [2:0] swing_part(input logic [2:0] code);
+    return code[2] ? {code[1:0], 1'b1} : {~code[1:0], 1'b1};
+  endfunction
+
   function automatic logic [SWING_BITS-1:0] swing_of(input logic [23:0] table_free);
     logic [SWING_BITS-1:0] sum;
-    logic [2:0]    code;
     sum = '0;
-    for (int entry = 0; entry < 8; entry++) begin
-      code = table_free[3 * entry +: 3];
-      sum = sum + SWING_BITS'(code[2] ? {code[1:0], 1'b1} : {~code[1:0], 1'b1});
-    end
+    for (int entry = 0; entry < 8; entry++)
+      sum = sum + SWING_BITS'(swing_part(table_free[3 * entry +: 3]));
     return sum;
   endfunction
 
@@ -107,6 +109,7 @@ module ds_solver (
   logic signed [KEY_BITS-1:0] base;
   logic signed [FLOOR_BITS-1:0] floor_value;
   logic [3:0]  floor_step;
+  logic [7:0]  floor_bits;                            // floor_num, shifted down a bit a step
   logic        engine_start;                          // first operation of a table next cycle
   logic        flush;                                 // drop the operations in flight
 
@@ -177,12 +180,16 @@ module ds_solver (
 
   logic       more_trials;
   logic [2:0] next_trial, first_trial;
+  logic [7:0] group_trials;                           // valid_trials of the group, from C_TRIAL on
+
+  always_ff @(posedge clk)
+    if (state == C_GROUP) group_trials <= valid_trials;
 
   always_comb begin
     more_trials = 1'b0;
     next_trial = '0;
     for (int move = 7; move >= 0; move--)
-      if (valid_trials[move] && 3'(move) > trial) begin
+      if (group_trials[move] && 3'(move) > trial) begin
         more_trials = 1'b1;
         next_trial = 3'(move);
       end
@@ -191,11 +198,23 @@ module ds_solver (
       if (valid_trials[move]) first_trial = 3'(move);
   end
 
-  // Registered a cycle after the work table changes, read by the first check
-  logic [SWING_BITS-1:0] trial_swing;
+  // Registered a cycle after the work table changes, read by the second key step of a
+  // table. A trial's swing is the swing of the entries it keeps, registered with the
+  // group, plus that of its moved entries, so the sum over the table is off its path.
+  logic [2:0]            trial_a, trial_b;
+  logic [SWING_BITS-1:0] origin_swing, kept_swing, trial_swing;
 
-  always_ff @(posedge clk)
-    trial_swing <= swing_of(work);
+  assign trial_a = !pair_group ? trial : trial[1] ? up_a : down_a;
+  assign trial_b = trial[0] ? up_b : down_b;
+
+  always_ff @(posedge clk) begin
+    if (state == C_GROUP)
+      kept_swing <= origin_swing - SWING_BITS'(swing_part(code_a))
+                  - (pair_group ? SWING_BITS'(swing_part(code_b)) : '0);
+    if (trying) trial_swing <= kept_swing + SWING_BITS'(swing_part(trial_a))
+                             + (pair_group ? SWING_BITS'(swing_part(trial_b)) : '0);
+    else trial_swing <= swing_of(current);
+  end
 
   // ISSUE
   // Each table phase scores four cells of both sides. A half of a cell pair
@@ -310,12 +329,18 @@ module ds_solver (
   logic        fetch_valid, fetch_side, fetch_half, fetch_first, fetch_total, fetch_total_first;
   logic        fetch_last_pair, fetch_last_trial;
   logic [1:0]  fetch_leaf, fetch_cell, fetch_phase, fetch_tap;
-  logic [2:0]  fetch_code0, fetch_code1;
+  logic [2:0]  issue_code0, issue_code1;
+  logic signed [11:0] fetch_level0, fetch_level1;
 
-  // The mirror side scores -p L[7 - v]: it reads code 7 - v, and its cursor is negated below
+  // The mirror side scores -p L[7 - v]: it reads code 7 - v, and its cursor is negated below.
+  // The levels are looked up here, a stage ahead of their compare, because desmo_host forms
+  // the outer ones with adders.
+  assign issue_code0 = (issue_total ? 3'd7 : code_at(work, issue_indices[7:4])) ^ {3{issue_side}};
+  assign issue_code1 = (issue_total ? 3'd7 : code_at(work, issue_indices[3:0])) ^ {3{issue_side}};
+
   always_ff @(posedge clk) begin
-    fetch_code0 <= (issue_total ? 3'd7 : code_at(work, issue_indices[7:4])) ^ {3{issue_side}};
-    fetch_code1 <= (issue_total ? 3'd7 : code_at(work, issue_indices[3:0])) ^ {3{issue_side}};
+    fetch_level0 <= level_of(levels, issue_code0);
+    fetch_level1 <= level_of(levels, issue_code1);
     fetch_tap <= issue_indices[9:8];
     fetch_side <= issue_side;
     fetch_half <= issue_half;
@@ -336,18 +361,15 @@ module ds_solver (
 
   logic signed [7:0]  operand_cursor;
   logic signed [8:0]  operand_signed_cursor;
-  logic signed [11:0] operand_level0, operand_level1, operand_level;
+  logic signed [11:0] operand_level;
   logic               operand_want_low;
 
   assign operand_cursor = cursor_of(cursors, fetch_phase, fetch_tap);
   assign operand_signed_cursor = fetch_side ? -9'(operand_cursor) : 9'(operand_cursor);
-  assign operand_level0 = level_of(levels, fetch_code0);
-  assign operand_level1 = level_of(levels, fetch_code1);
 
   // Of a pair that differs in b[n+2] or b[n-4] only the lower product can be the minimum
   assign operand_want_low = ~operand_cursor[7] ^ fetch_side;
-  assign operand_level = ((operand_level0 <= operand_level1) == operand_want_low) ? operand_level0
-                                                                                  : operand_level1;
+  assign operand_level = ((fetch_level0 <= fetch_level1) == operand_want_low) ? fetch_level0 : fetch_level1;
 
   // PIPELINE TAGS
 
@@ -360,7 +382,8 @@ module ds_solver (
   logic [1:0]  pm_leaf, pm_cell, pm_phase;
   logic signed [12:0]   pm_part_high, pm_part_middle, pm_part_low;  // cursor times level bits 11:8, 7:4, 3:0
 
-  logic        p2_valid, p2_side, p2_half, p2_first, p2_total, p2_total_first, p2_last_pair, p2_last_trial;
+  logic        p2_valid, p2_side, p2_half, p2_first, p2_total, p2_last_pair, p2_last_trial;
+  logic        p2_fresh;                             // chain starts from zero
   logic [1:0]  p2_leaf, p2_cell, p2_phase;
   logic signed [19:0]   p2_product;
 
@@ -416,7 +439,7 @@ module ds_solver (
     p2_phase <= pm_phase;
     p2_first <= pm_first;
     p2_total <= pm_total;
-    p2_total_first <= pm_total_first;
+    p2_fresh <= pm_total ? pm_total_first : pm_leaf == LEAF_A || pm_leaf == LEAF_D;
     p2_last_pair <= pm_last_pair;
     p2_last_trial <= pm_last_trial;
   end
@@ -438,49 +461,51 @@ module ds_solver (
   // four cells, E(x1) = A + T0 over b[n+1] and F(w) = D + T1 over b[n-3].
   // The sum and its difference from the value it may replace are formed
   // side by side, the difference carry-saved into one adder.
-
+  // The two sides take turns, so E, F and their other-half flags are each kept as a
+  // queue of two. The due entry belongs to the side of the next T0 or T1 and the last
+  // entry to the side just written. Every table starts with a first half, which writes
+  // them all.
   logic signed [HOLD_BITS-1:0] hold;
-  logic signed [PAIR_BITS-1:0] e_one, e_mirror, f_one, f_mirror;
-  logic                 e_other_one, e_other_mirror, f_other_one, f_other_mirror;
+  logic signed [PAIR_BITS-1:0] e_due, e_last, f_due, f_last;
+  logic                 e_other_due, e_other_last, f_other_due, f_other_last;
   logic signed [HOLD_BITS-1:0] addend, chain_sum;
-  logic signed [PAIR_BITS-1:0] chain_value, chain_old;
+  logic signed [PAIR_BITS-1:0] chain_value, chain_old, chain_new;
   logic [HOLD_BITS:0]          chain_a, chain_b, chain_c, chain_carry, chain_diff;
-  logic                 chain_lower;
+  logic                 chain_lower, chain_other;
 
   function automatic logic [HOLD_BITS:0] majority(input logic [HOLD_BITS:0] a, input logic [HOLD_BITS:0] b,
                                                   input logic [HOLD_BITS:0] c);
     return (a & b) | (a & c) | (b & c);
   endfunction
 
-  assign addend = (p2_total ? p2_total_first : p2_leaf == LEAF_A || p2_leaf == LEAF_D) ? '0 : hold;
+  assign chain_old = p2_leaf == LEAF_T1 ? f_due : e_due;
+  assign addend = p2_fresh ? '0 : hold;
   assign chain_sum = addend + HOLD_BITS'(p2_product);
   assign chain_value = PAIR_BITS'(chain_sum);
-  always_comb begin
-    case ({p2_leaf == LEAF_T1, p2_side})
-      2'b00:   chain_old = e_one;
-      2'b01:   chain_old = e_mirror;
-      2'b10:   chain_old = f_one;
-      default: chain_old = f_mirror;
-    endcase
-  end
   assign chain_a = (HOLD_BITS+1)'(addend);
   assign chain_b = (HOLD_BITS+1)'(p2_product);
   assign chain_c = ~(HOLD_BITS+1)'(chain_old);
   assign chain_carry = (majority(chain_a, chain_b, chain_c) << 1) | (HOLD_BITS+1)'(1);
   assign chain_diff = (chain_a ^ chain_b ^ chain_c) + chain_carry;
   assign chain_lower = p2_half == 1'b0 || chain_diff[HOLD_BITS];
+  assign chain_new = chain_lower ? chain_value : chain_old;
+  assign chain_other = chain_lower ? p2_half : p2_leaf == LEAF_T1 ? f_other_due : e_other_due;
 
   always_ff @(posedge clk) begin
     if (p2_valid) begin
       if (p2_total || p2_leaf == LEAF_A || p2_leaf == LEAF_D)
         hold <= chain_sum;
-      if (!p2_total && p2_leaf == LEAF_T0 && chain_lower) begin
-        if (p2_side) begin e_mirror <= chain_value; e_other_mirror <= p2_half; end
-        else begin e_one <= chain_value; e_other_one <= p2_half; end
+      if (!p2_total && p2_leaf == LEAF_T0) begin
+        e_due <= e_last;
+        e_last <= chain_new;
+        e_other_due <= e_other_last;
+        e_other_last <= chain_other;
       end
-      if (!p2_total && p2_leaf == LEAF_T1 && chain_lower) begin
-        if (p2_side) begin f_mirror <= chain_value; f_other_mirror <= p2_half; end
-        else begin f_one <= chain_value; f_other_one <= p2_half; end
+      if (!p2_total && p2_leaf == LEAF_T1) begin
+        f_due <= f_last;
+        f_last <= chain_new;
+        f_other_due <= f_other_last;
+        f_other_last <= chain_other;
       end
     end
   end
@@ -501,42 +526,40 @@ module ds_solver (
   // A half ends with T1: its sum is the pattern (first half) or the cell
   // (second half), and bounds that side's lowest signal.
 
-  logic signed [CELL_BITS-1:0] low_one, low_mirror, bound_one, bound_mirror;
-  logic signed [CELL_BITS-1:0] cell_sum, cell_low;
+  // The lows are a queue of two like E and F.
+  logic signed [CELL_BITS-1:0] low_due, low_last, bound_one, bound_mirror;
+  logic signed [CELL_BITS-1:0] cell_sum, cell_bound;
   logic [CELL_BITS:0]          cell_a, cell_b, cell_c, cell_diff;
   logic [CELL_BITS-1:0]        cell_carry;
-  logic signed [PAIR_BITS-1:0] cell_e, cell_f;
   logic                 cell_lower;
   logic [3:0]           worst_one, worst_mirror;
   logic [3:0]           worst_found;
 
-  assign cell_e = p3_side ? e_mirror : e_one;
-  assign cell_f = p3_side ? f_mirror : f_one;
-  assign cell_sum = CELL_BITS'(cell_e) + CELL_BITS'(cell_f);
-  assign cell_low = p3_side ? low_mirror : low_one;
-  assign cell_a = (CELL_BITS+1)'(cell_e);
-  assign cell_b = (CELL_BITS+1)'(cell_f);
-  assign cell_c = ~(CELL_BITS+1)'(cell_low);
+  assign cell_sum = CELL_BITS'(e_last) + CELL_BITS'(f_last);
+  assign cell_a = (CELL_BITS+1)'(e_last);
+  assign cell_b = (CELL_BITS+1)'(f_last);
+  assign cell_c = ~(CELL_BITS+1)'(low_due);
   assign cell_carry = (cell_a[CELL_BITS-1:0] & cell_b[CELL_BITS-1:0])
                     | (cell_a[CELL_BITS-1:0] & cell_c[CELL_BITS-1:0])
                     | (cell_b[CELL_BITS-1:0] & cell_c[CELL_BITS-1:0]);
   assign cell_diff = (cell_a ^ cell_b ^ cell_c) + {cell_carry, 1'b1};
   assign cell_lower = p3_first || cell_diff[CELL_BITS];
+  assign cell_bound = cell_lower ? cell_sum : low_due;
 
   // The first half took the worst pattern's x1 and w, the second half the others
   logic [1:0] cell_alternatives;
   assign cell_alternatives = current_worst[4 * {p3_phase, p3_side} +: 2];
-  assign worst_found = p3_side
-                     ? {p3_cell, cell_alternatives[1] ^ e_other_mirror, cell_alternatives[0] ^ f_other_mirror}
-                     : {p3_cell, cell_alternatives[1] ^ e_other_one, cell_alternatives[0] ^ f_other_one};
+  assign worst_found = {p3_cell, cell_alternatives[1] ^ e_other_last, cell_alternatives[0] ^ f_other_last};
 
   always_ff @(posedge clk) begin
     if (p3_valid) begin
-      if (p3_side) bound_mirror <= cell_lower ? cell_sum : cell_low;
-      else bound_one <= cell_lower ? cell_sum : cell_low;
+      if (p3_side) bound_mirror <= cell_bound;
+      else bound_one <= cell_bound;
+      low_due <= low_last;
+      low_last <= p3_half ? cell_bound : low_due;
       if (p3_half && cell_lower) begin
-        if (p3_side) begin low_mirror <= cell_sum; worst_mirror <= worst_found; end
-        else begin low_one <= cell_sum; worst_one <= worst_found; end
+        if (p3_side) worst_mirror <= worst_found;
+        else worst_one <= worst_found;
       end
     end
   end
@@ -550,37 +573,34 @@ module ds_solver (
     else p4_valid <= p3_valid && p3_side;
   end
 
-  // BOUND
-  // The same adder forms the floor, (floor_num * swing) >>> 8, one bit a cycle from the bottom.
+  // BOUND AND FLOOR
+  // The floor, (floor_num * swing) >>> 8, is formed one bit a cycle from the bottom. It has
+  // an adder of its own because a shared one put muxes in front of the bound's adder.
 
-  logic                 flooring;
-  logic signed [FLOOR_BITS-1:0] sum_left, sum_right, sum_total;
+  logic signed [FLOOR_BITS-1:0] floor_sum;
 
-  assign sum_left = flooring ? floor_value : FLOOR_BITS'(bound_one);
-  assign sum_right = flooring ? (floor_num[floor_step[2:0]] ? FLOOR_BITS'(hold) : '0) : FLOOR_BITS'(bound_mirror);
-  assign sum_total = sum_left + sum_right;
+  assign floor_sum = floor_bits[0] ? floor_value + FLOOR_BITS'(hold) : floor_value;
 
   always_ff @(posedge clk)
-    if (p4_valid) p5_bound <= KEY_BITS'(sum_total);
+    if (p4_valid) p5_bound <= KEY_BITS'(bound_one) + KEY_BITS'(bound_mirror);
 
   // CHECK
   // For the phase being scored the rest of the trial's key is fixed, so the
   // key unit turns the threshold into the least bound that can still win.
   // The check reads the two sides' bounds, not their registered sum:
-  // bound_one + bound_mirror < need + need_above, carry-saved into one adder.
+  // bound_one + bound_mirror < need + need_above. Side one's bound and need are both
+  // written at least three cycles before the check, so the margin left for the mirror
+  // side is registered ahead and the check is a plain compare.
 
   logic signed [KEY_BITS-1:0] need;
   logic                 need_above, need_all;         // bound must exceed need; no bound can win
-  logic [KEY_BITS:0]    check_a, check_b, check_c, check_carry, check_diff;
+  logic signed [KEY_BITS:0]   check_margin;           // need + need_above - bound_one
   logic                 reject, check_end_phase, check_end_trial;
 
-  assign check_a = (KEY_BITS+1)'(bound_one);
-  assign check_b = (KEY_BITS+1)'(bound_mirror);
-  assign check_c = ~(KEY_BITS+1)'(need);
-  assign check_carry = (((check_a & check_b) | (check_a & check_c) | (check_b & check_c)) << 1)
-                     | (KEY_BITS+1)'(!need_above);
-  assign check_diff = (check_a ^ check_b ^ check_c) + check_carry;
-  assign reject = p4_valid && pruning && (need_all || check_diff[KEY_BITS]);
+  always_ff @(posedge clk)
+    check_margin <= (KEY_BITS+1)'(need) + (KEY_BITS+1)'(need_above) - (KEY_BITS+1)'(bound_one);
+
+  assign reject = p4_valid && pruning && (need_all || (KEY_BITS+1)'(bound_mirror) < check_margin);
   assign flush = reject;
   assign check_end_phase = p4_valid && p4_half && p4_last_pair && !reject;
   assign check_end_trial = check_end_phase && p4_last_trial;
@@ -589,12 +609,13 @@ module ds_solver (
   // One comparator, stepped: a finished phase updates the trial's key, then
   // the need of the next phase is formed; starts and finishes share it.
 
-  localparam logic [2:0] K_IDLE = 3'd0, K_UPDATE = 3'd1, K_NEED_OUTER = 3'd2, K_NEED_CENTRE = 3'd3,
-                         K_FEASIBLE = 3'd4, K_BEST_OUTER = 3'd5, K_BEST_CENTRE = 3'd6;
+  localparam logic [3:0] K_IDLE = 4'd0, K_UPDATE = 4'd1, K_NEED_OUTER = 4'd2, K_NEED_CENTRE = 4'd3,
+                         K_FEASIBLE = 4'd4, K_BEST_OUTER = 4'd5, K_BEST_CENTRE = 4'd6, K_NEED_BASE = 4'd7,
+                         K_NEED_TIE = 4'd8;
   localparam logic signed [KEY_BITS-1:0] LEAST = {1'b1, {(KEY_BITS-1){1'b0}}};
 
-  logic [2:0]           key_step;
-  logic [1:0]           need_slot, need_phase;
+  logic [3:0]           key_step;
+  logic [1:0]           need_slot, need_phase;      // phase_of(order_binding, need_slot)
   logic                 key_done, key_greater;
   logic signed [KEY_BITS-1:0] outer_done, centre_done;
   logic                 centre_known;
@@ -605,17 +626,18 @@ module ds_solver (
   logic                 swing_wins, best_start;
   logic                 feasible;                     // start table reaches the two-level centre
 
-  assign need_phase = phase_of(order_binding, need_slot);
   assign swing_wins = threshold_strict ? trial_swing < threshold_swing : trial_swing <= threshold_swing;
 
   always_comb begin
     case (key_step)
       K_UPDATE:      begin compare_a = p5_bound;   compare_b = outer_done; end
       K_NEED_OUTER:  begin compare_a = outer_done; compare_b = threshold_outer; end
-      K_NEED_CENTRE: begin compare_a = need_phase == 2'd1 ? base : centre_done; compare_b = threshold_centre; end
+      K_NEED_CENTRE: begin compare_a = centre_done; compare_b = threshold_centre; end
+      K_NEED_BASE:   begin compare_a = base;        compare_b = threshold_centre; end
       K_FEASIBLE:    begin compare_a = centre_done; compare_b = base; end
       K_BEST_OUTER:  begin compare_a = threshold_outer;  compare_b = best_outer; end
-      default:       begin compare_a = threshold_centre; compare_b = best_centre; end
+      K_BEST_CENTRE: begin compare_a = threshold_centre; compare_b = best_centre; end
+      default:       begin compare_a = '0; compare_b = '0; end
     endcase
   end
   assign compare_low = compare_a < compare_b;
@@ -625,82 +647,97 @@ module ds_solver (
   // Centre key of a tie on the outer key, known centre against the threshold's
   assign centre_wins_tie = !centre_known || compare_greater || (compare_equal && swing_wins);
 
+  // A step never falls in the cycle of a table start, a phase end or best_start, so the
+  // steps are written first and those events override them. This keeps reject off the
+  // paths into need and the key registers.
   always_ff @(posedge clk) begin
     key_done <= 1'b0;
-    if (!rst_n) begin
-      key_step <= K_IDLE;
-    end else if (engine_start) begin
+    case (key_step)
+      K_UPDATE: begin
+        if (need_phase != 2'd1) begin
+          if (compare_low) begin
+            outer_done <= p5_bound;
+            trial_binding <= need_phase;
+          end
+        end else begin
+          centre_done <= p5_bound;
+          centre_known <= 1'b1;
+        end
+        need_slot <= need_slot + 2'd1;
+        need_phase <= phase_of(order_binding, need_slot + 2'd1);
+        if (need_slot != 2'd2) key_step <= K_NEED_OUTER;
+        else if (!pruning && stage != S_BASE) key_step <= K_FEASIBLE;
+        else begin key_step <= K_IDLE; key_done <= 1'b1; end
+      end
+      K_NEED_OUTER: begin
+        outer_low <= compare_low;
+        outer_equal <= compare_equal;
+        key_step <= need_phase == 2'd1 ? K_NEED_BASE : K_NEED_CENTRE;
+      end
+      // an outer phase can at best tie the threshold's outer key
+      K_NEED_CENTRE: begin
+        key_step <= K_IDLE;
+        need_all <= 1'b0;
+        need_above <= 1'b0;
+        need <= LEAST;
+        if (threshold_valid) begin
+          need <= threshold_outer;
+          if (outer_low || (outer_equal && !centre_wins_tie)) need_all <= 1'b1;
+          else need_above <= !centre_wins_tie;
+        end
+      end
+      // the centre must reach the two-level opening, and the threshold when the outer keys tie
+      K_NEED_BASE: begin
+        key_step <= K_IDLE;
+        need_all <= 1'b0;
+        need_above <= 1'b0;
+        need <= base;
+        if (threshold_valid && outer_low) need_all <= 1'b1;
+        else if (threshold_valid && outer_equal && !compare_greater) begin
+          key_step <= K_NEED_TIE;
+          need_above <= !swing_wins;
+        end
+      end
+      // A step of its own keeps the compare off need's data inputs. The first check
+      // of the phase comes four cycles later.
+      K_NEED_TIE: begin
+        key_step <= K_IDLE;
+        need <= threshold_centre;
+      end
+      K_FEASIBLE: begin
+        feasible <= !compare_low;
+        key_step <= K_IDLE;
+        key_done <= 1'b1;
+      end
+      K_BEST_OUTER: begin
+        key_greater <= compare_greater;
+        if (compare_equal) key_step <= K_BEST_CENTRE;
+        else begin key_step <= K_IDLE; key_done <= 1'b1; end
+      end
+      K_BEST_CENTRE: begin
+        key_greater <= compare_greater || (compare_equal && threshold_swing < best_swing);
+        key_step <= K_IDLE;
+        key_done <= 1'b1;
+      end
+      default: key_step <= K_IDLE;
+    endcase
+
+    if (check_end_phase) begin
+      key_step <= K_UPDATE;
+      trial_worst[8 * p4_phase +: 8] <= {worst_mirror, worst_one};
+    end
+    if (best_start) key_step <= K_BEST_OUTER;
+    if (engine_start) begin
       key_step <= K_NEED_OUTER;
       need_slot <= '0;
+      need_phase <= phase_of(start_binding, 2'd0);
       outer_done <= KEY_BITS'(floor_value);
       centre_known <= 1'b0;
       trial_binding <= 2'd1;
-    end else if (best_start) begin
-      key_step <= K_BEST_OUTER;
-    end else if (check_end_phase) begin
-      key_step <= K_UPDATE;
-      trial_worst[8 * p4_phase +: 8] <= {worst_mirror, worst_one};
-    end else begin
-      case (key_step)
-        K_UPDATE: begin
-          if (need_phase != 2'd1) begin
-            if (compare_low) begin
-              outer_done <= p5_bound;
-              trial_binding <= need_phase;
-            end
-          end else begin
-            centre_done <= p5_bound;
-            centre_known <= 1'b1;
-          end
-          need_slot <= need_slot + 2'd1;
-          if (need_slot != 2'd2) key_step <= K_NEED_OUTER;
-          else if (!pruning && stage != S_BASE) key_step <= K_FEASIBLE;
-          else begin key_step <= K_IDLE; key_done <= 1'b1; end
-        end
-        K_NEED_OUTER: begin
-          outer_low <= compare_low;
-          outer_equal <= compare_equal;
-          key_step <= K_NEED_CENTRE;
-        end
-        K_NEED_CENTRE: begin
-          key_step <= K_IDLE;
-          need_all <= 1'b0;
-          need_above <= 1'b0;
-          need <= LEAST;
-          if (need_phase != 2'd1) begin
-            // an outer phase can at best tie the threshold's outer key
-            if (threshold_valid) begin
-              need <= threshold_outer;
-              if (outer_low || (outer_equal && !centre_wins_tie)) need_all <= 1'b1;
-              else need_above <= !centre_wins_tie;
-            end
-          end else begin
-            // the centre must reach the two-level opening, and the threshold when the outer keys tie
-            need <= base;
-            if (threshold_valid && outer_low) need_all <= 1'b1;
-            else if (threshold_valid && outer_equal && !compare_greater) begin
-              need <= threshold_centre;
-              need_above <= !swing_wins;
-            end
-          end
-        end
-        K_FEASIBLE: begin
-          feasible <= !compare_low;
-          key_step <= K_IDLE;
-          key_done <= 1'b1;
-        end
-        K_BEST_OUTER: begin
-          key_greater <= compare_greater;
-          if (compare_equal) key_step <= K_BEST_CENTRE;
-          else begin key_step <= K_IDLE; key_done <= 1'b1; end
-        end
-        K_BEST_CENTRE: begin
-          key_greater <= compare_greater || (compare_equal && threshold_swing < best_swing);
-          key_step <= K_IDLE;
-          key_done <= 1'b1;
-        end
-        default: key_step <= K_IDLE;
-      endcase
+    end
+    if (!rst_n) begin
+      key_step <= K_IDLE;
+      key_done <= 1'b0;
     end
   end
 
@@ -757,7 +794,6 @@ module ds_solver (
   assign best_start = state == C_START_END && threshold_valid && best_valid;
 
   assign totalling = state == C_TOTAL;
-  assign flooring = state == C_FLOOR;
 
   always_ff @(posedge clk) begin
     if (!rst_n) begin
@@ -792,12 +828,14 @@ module ds_solver (
           state <= C_FLOOR;
           floor_step <= '0;
           floor_value <= '0;
+          floor_bits <= floor_num;
         end
 
         C_FLOOR: begin
           if (floor_step != 4'd8) begin
-            floor_value <= sum_total >>> 1;
+            floor_value <= floor_sum >>> 1;
             floor_step <= floor_step + 4'd1;
+            floor_bits <= floor_bits >> 1;
           end else begin
             state <= C_EVAL;
           end
@@ -822,6 +860,7 @@ module ds_solver (
           end else begin
             stage <= S_TRIALS;
             origin <= current;
+            origin_swing <= trial_swing;
             sweep <= '0;
             changed <= 1'b0;
             pair_group <= 1'b0;
@@ -890,8 +929,9 @@ module ds_solver (
             group_a <= group_a + 3'd1;
             group_b <= group_a + 3'd2;
           end else begin
-            // end of a sweep
+            // end of a sweep, whose new origin is the threshold's table
             origin <= group_best_valid ? group_best_table : current;
+            origin_swing <= threshold_swing;
             pair_group <= 1'b0;
             group_a <= '0;
             group_b <= '0;

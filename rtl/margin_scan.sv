@@ -110,6 +110,13 @@ module margin_scan (
     return 7'(({1'b0, a} + {1'b0, b}) >> 1);
   endfunction
 
+  // a and b at most one code apart
+  function automatic logic adjacent(input logic [6:0] a, input logic [6:0] b);
+    logic [7:0] difference;
+    difference = {1'b0, a} - {1'b0, b};
+    return difference == 8'd0 || difference == 8'd1 || difference == 8'hff;
+  endfunction
+
   // base moved by up or down, held at the range ends
   function automatic logic [7:0] moved_code(input logic [6:0] base, input logic up, input logic [7:0] by);
     logic [8:0] sum;
@@ -189,61 +196,78 @@ module margin_scan (
 
   // TRIAL OF A STATE
   // One circuit gives the point a pin answered (stage A, at the head) and the next point
-  // of the pin updated a stage before (stage B, at the tail).
-  logic [ENTRY-1:0] trial_state;
-  logic [20:0]      trial_data;
-  logic [6:0]       code_delay, code_vref_e, code_vref_o;
-  logic             has_point, code_saturated, code_side;
-  logic [1:0]       busy_searchers, skip;
+  // of the pin updated a stage before (stage B, at the tail). It is split over two cycles
+  // to meet the clock at the slow corner. The cycle before picks the side, its two
+  // searchers and the step out from the state the trial will see, which is the tail before
+  // stage B and otherwise the head (ring[1] while the ring turns). The trial's own cycle
+  // does the sums. The head's first step out loads with its data codes, so that one is
+  // taken from reach_data in the trial's cycle.
+  logic [SEARCHER-1:0] chosen [2];                    // searchers of the side, slicer E then O
+  logic [1:0]          chosen_stage;
+  logic                chosen_live, chosen_axis, chosen_side, chosen_outside;
+  logic [7:0]          chosen_step;                   // step out of an untested delay edge
+  logic                chosen_reach;                  // the head's first step, reach_data
 
-  assign trial_state = late ? tail : head;
+  always_ff @(posedge clk) begin
+    logic [ENTRY-1:0] s;
+    logic [3:0]       finished;
+    logic             side, before_tail;
+    before_tail = in_pass && !pass_b && !pass_c;
+    s = before_tail ? tail : commit ? ring[1] : head;
+    finished = flags(s, FINISHED);
+    side = 1'b0;
+    if (s[PART] && s[STAGE +: 2] == SEARCH)
+      side = finished[{1'b0, s[TURN]}] && (!s[AXIS] || finished[{1'b1, s[TURN]}]) ? !s[TURN] : s[TURN];
+    else if (s[PART] && s[STAGE +: 2] == REPEATS) side = s[REPEAT];
+    for (int k = 0; k < 2; k++) chosen[k] <= s[SEARCHERS + SEARCHER * (2 * k + int'(side)) +: SEARCHER];
+    chosen_stage <= s[STAGE +: 2];
+    chosen_live <= s[PART];
+    chosen_axis <= s[AXIS];
+    chosen_step <= s[FIRST] ? reach_last : {3'd0, step};
+    chosen_reach <= s[FIRST] && !before_tail;
+    chosen_side <= side;
+    chosen_outside <= s[REPEAT + 1];
+  end
+
+  logic [20:0] trial_data;
+  logic [6:0]  code_delay, code_vref_e, code_vref_o;
+  logic        has_point, code_saturated, code_side;
+  logic [1:0]  busy_searchers, skip;
+
   assign trial_data = late ? last : data[20:0];
 
   always_comb begin
-    logic [ENTRY-1:0] s;
-    logic [20:0]      d;
-    logic [3:0]       finished, tested, clipped;
-    logic             side, outside;
-    logic [7:0]       stepped;
-    logic [6:0]       t [2];
-    int               i;
+    logic [6:0] inner [2], outer [2], t [2];
+    logic [7:0] stepped;
     // every temporary set on every path, so that synthesis keeps no loop through them
-    outside = 1'b0;
     stepped = '0;
-    i = 0;
-    s = trial_state;
-    d = trial_data;
-    finished = flags(s, FINISHED);
-    tested = flags(s, TESTED);
-    clipped = flags(s, CLIPPED_FLAG);
-    code_delay = d[6:0];
-    code_vref_e = d[13:7];
-    code_vref_o = d[20:14];
+    for (int k = 0; k < 2; k++) begin
+      inner[k] = chosen[k][6:0];
+      outer[k] = chosen[k][13:7];
+      t[k] = trial_data[6:0];
+    end
+    code_delay = trial_data[6:0];
+    code_vref_e = trial_data[13:7];
+    code_vref_o = trial_data[20:14];
     has_point = 1'b0;
     code_saturated = 1'b0;
     busy_searchers = 2'b00;
     skip = 2'b11;
-    side = 1'b0;
-    t[0] = d[6:0];
-    t[1] = d[6:0];
-    if (s[PART])
-      case (s[STAGE +: 2])
+    if (chosen_live)
+      case (chosen_stage)
         CENTRE: has_point = 1'b1;
 
         SEARCH: begin
-          side = finished[{1'b0, s[TURN]}] && (!s[AXIS] || finished[{1'b1, s[TURN]}]) ? !s[TURN] : s[TURN];
           for (int k = 0; k < 2; k++) begin
-            i = 2 * k + int'(side);
-            busy_searchers[k] = !finished[i] && (s[AXIS] || k == 0);
-            t[k] = tested[i] ? middle(inner_of(s, i), outer_of(s, i)) : {7{side}};
+            busy_searchers[k] = !chosen[k][FINISHED] && (chosen_axis || k == 0);
+            t[k] = chosen[k][TESTED] ? middle(inner[k], outer[k]) : {7{chosen_side}};
           end
-          if (!s[AXIS] && !tested[{1'b0, side}]) begin
-            stepped = moved_code(outer_of(s, int'(side)), side, s[FIRST] ? (late ? reach_last : reach_data)
-                                                                             : {3'd0, step});
+          if (!chosen_axis && !chosen[0][TESTED]) begin
+            stepped = moved_code(outer[0], chosen_side, chosen_reach ? reach_data : chosen_step);
             t[0] = stepped[6:0];
             code_saturated = stepped[7];
           end
-          if (!s[AXIS]) code_delay = t[0];
+          if (!chosen_axis) code_delay = t[0];
           else begin
             if (busy_searchers[0]) code_vref_e = t[0];
             if (busy_searchers[1]) code_vref_o = t[1];
@@ -254,15 +278,12 @@ module margin_scan (
         // The last bracket of each edge again, two codes further in (must pass) and two
         // further out (must fail); a repeat beyond the range or at a clipped edge is skipped.
         REPEATS: begin
-          side = s[REPEAT];
-          outside = s[REPEAT + 1];
           for (int k = 0; k < 2; k++) begin
-            i = 2 * k + int'(side);
-            stepped = moved_code(outside ? outer_of(s, i) : inner_of(s, i), side == outside, 8'd2);
+            stepped = moved_code(chosen_outside ? outer[k] : inner[k], chosen_side == chosen_outside, 8'd2);
             t[k] = stepped[6:0];
-            skip[k] = clipped[i] || stepped[7] || (k == 1 && !s[AXIS]);
+            skip[k] = chosen[k][CLIPPED_FLAG] || stepped[7] || (k == 1 && !chosen_axis);
           end
-          if (!s[AXIS]) begin
+          if (!chosen_axis) begin
             if (!skip[0]) code_delay = t[0];
           end else begin
             if (!skip[0]) code_vref_e = t[0];
@@ -273,7 +294,7 @@ module margin_scan (
 
         default: ;
       endcase
-    code_side = side;
+    code_side = chosen_side;
   end
 
   // THE POINT A PIN ANSWERED, from its stage A
@@ -473,23 +494,51 @@ module margin_scan (
     updated = n;
   end
 
+  // BRACKETS ONE CODE WIDE
+  // Taken in stage B on the bracket each searcher will have, to keep the subtraction out of
+  // stage C. Only a searcher that a point answered gets a new end (the answered code), and
+  // a searcher put back to the centre is untested, so its flag is not read.
+  logic [3:0] closed;
+
+  always_comb begin
+    logic [6:0] answered [2];
+    logic [1:0] closed_answered;
+    logic       searching;
+    answered[0] = head[AXIS] ? answered_vref_e : answered_delay;
+    answered[1] = answered_vref_o;
+    searching = pass_kind == UPDATE && in_scan && head[PENDING] && head[STAGE +: 2] == SEARCH;
+    for (int k = 0; k < 2; k++) begin
+      logic [1:0] i;
+      i = {k[0], answered_side};
+      closed_answered[k] = adjacent(answered[k], (k == 0 ? verdict_e : pin_pass_o) ? outer_of(head, int'(i))
+                                                                                   : inner_of(head, int'(i)));
+    end
+    for (int i = 0; i < 4; i++)
+      closed[i] = searching && answered_busy[i / 2] && answered_side == i[0] ? closed_answered[i / 2]
+                  : adjacent(inner_of(head, i), outer_of(head, i));
+  end
+
   // STAGE C
   // Stage B's update of the searchers is registered; stage C ends the searchers whose
   // bracket closed and the axis whose repeats are done, and commits the pin.
   logic [ENTRY-1:0] updated_q, committed;
+  logic [3:0]       closed_q;
   logic             restarted_q, failed_q, vref_found_q, ended_moved, axis_end_q, closing_q;
   logic [3:0]       reason_q;
+  logic [6:0]       d_centre;
 
   always_ff @(posedge clk)
     if (stage_b) begin
       updated_q <= updated;
+      closed_q <= closed;
       restarted_q <= restarted;
       failed_q <= failed_now;
       reason_q <= fail_reason;
       vref_found_q <= vref_found;
       axis_end_q <= axis_end;
       closing_q <= pass_kind == UPDATE && in_scan;
-      ended_moved <= {1'b0, centre_new} > data_high || {1'b0, centre_new} < data_low;
+      // d_centre holds stage A's centre here, which keeps this compare off the centre's adder
+      ended_moved <= {1'b0, d_centre} > data_high || {1'b0, d_centre} < data_low;
     end
 
   // A searcher whose bracket is one code wide is finished; an axis whose edges are all
@@ -500,12 +549,8 @@ module margin_scan (
     n = updated_q;
     tested = flags(n, TESTED);
     finished = flags(n, FINISHED);
-    for (int i = 0; i < 4; i++) begin
-      logic [6:0] a, b;
-      a = inner_of(n, i);
-      b = outer_of(n, i);
-      if (tested[i] && (a > b ? a - b : b - a) <= 7'd1) finished[i] = 1'b1;
-    end
+    for (int i = 0; i < 4; i++)
+      if (tested[i] && closed_q[i]) finished[i] = 1'b1;
     if (closing_q) begin
       if (n[STAGE +: 2] == SEARCH) begin
         for (int i = 0; i < 4; i++) n[SEARCHERS + SEARCHER * i + FINISHED] = finished[i];
@@ -583,7 +628,7 @@ module margin_scan (
   logic [6:0] align_code;
   logic       d_delay, d_vref, d_width, d_failed, d_ended, d_moved, d_clipped, d_low_clip, d_high_clip;
   logic [3:0] d_pin, d_reason;
-  logic [6:0] d_centre, d_vref_e, d_vref_o, d_width_value, d_low, d_high;
+  logic [6:0] d_vref_e, d_vref_o, d_width_value, d_low, d_high;
 
   assign write_trial = (write_stage && tail[PART]) || align_trial;
   assign trial_pin = align_trial ? sel : written_pin;
@@ -653,6 +698,7 @@ module margin_scan (
   // NEXT POINT
   logic [8:0] next_pins, next_direct, next_ui;
   logic       next_vref, next_any, next_centre, all_ended;
+  logic       live_committed;                         // a pin left scanning in the last commit
 
   always_ff @(posedge clk)
     if (!rst_n || prefetch) begin
@@ -663,6 +709,7 @@ module margin_scan (
       next_any <= 1'b0;
       next_centre <= 1'b0;
       all_ended <= 1'b1;
+      live_committed <= 1'b0;
     end else begin
       if (write_stage) begin
         logic taking;
@@ -674,7 +721,10 @@ module margin_scan (
         if (taking && tail[AXIS] && tail[STAGE +: 2] != CENTRE) next_vref <= 1'b1;
         if (taking && tail[STAGE +: 2] == CENTRE) next_centre <= 1'b1;
       end
-      if (commit && committed[PART] && committed[STAGE +: 2] != ENDED) all_ended <= 1'b0;
+      // A cycle late, to keep the stage C logic of committed off this flag. The end of the
+      // pass reads it at least three cycles after the last commit.
+      live_committed <= commit && committed[PART] && committed[STAGE +: 2] != ENDED;
+      if (live_committed) all_ended <= 1'b0;
     end
 
   // RESULTS OF THE OPERATION

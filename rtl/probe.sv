@@ -196,13 +196,10 @@ module probe #(
   end
 
   always_ff @(posedge clk)
-    if (!rst_n) begin
-      bound_now <= '0;
-      bound_bits <= '0;
-    end else begin
-      bound_now <= bound_comb;
-      bound_bits <= vref_point ? 3'd7 : bound_comb;
-    end
+    if (!rst_n) bound_now <= '0;
+    else bound_now <= bound_comb;
+
+  assign bound_bits = vref_point ? 3'd7 : bound_now;
 
   // SLOT WINDOW
   // In a granted slot the trials go live from the fifth word, once the last user word has
@@ -266,20 +263,9 @@ module probe #(
 
   always_ff @(posedge clk)
     if (!rst_n) live_settle <= 7'd3;
-    else live_settle <= settle_three[vref_point ? 3'd7 : bound_now];
+    else live_settle <= settle_three[bound_bits];
 
-  // A live VREF move that no cause above declared (a unit handing the pins back to their
-  // data codes) counts as a cause of its own once its size is known, a cycle after the
-  // move. No word counts from the move until its wait is loaded.
-  logic [6:0] on_move;
-  logic       move_sized;
-  assign on_move = vref_move != 3'd0 ? settle_three[vref_move] : 7'd0;
-
-  always_ff @(posedge clk)
-    if (!rst_n) move_sized <= 1'b0;
-    else move_sized <= vref_move != 3'd0;
-
-  // the six comparisons side by side
+  // the three comparisons side by side
   always_ff @(posedge clk)
     if (!rst_n) need <= '0;
     else begin
@@ -288,18 +274,25 @@ module probe #(
       on_write = trial_write ? (trial_vref ? full_three : 7'd3) : 7'd0;
       on_start = start && !busy ? (step_in != 3'd0 ? settle_three[step_in] : jump_in || vref_in ? full_three : 7'd3)
                                 : 7'd0;
-      if (on_live >= on_write && on_live >= on_start && on_live >= on_move) need <= on_live;
-      else if (on_write >= on_start && on_write >= on_move) need <= on_write;
-      else if (on_start >= on_move) need <= on_start;
-      else need <= on_move;
+      if (on_live >= on_write && on_live >= on_start) need <= on_live;
+      else if (on_write >= on_start) need <= on_write;
+      else need <= on_start;
     end
+
+  // A live VREF move that no cause above declared (a unit handing the pins back to their
+  // data codes) loads the wait itself once its size is known, a cycle after the move. No
+  // word counts from the move until then.
+  logic [6:0] on_move;
+  assign on_move = vref_move != 3'd0 ? settle_three[vref_move] : 7'd0;
 
   always_ff @(posedge clk)
     if (!rst_n) wait_words <= '0;
     else begin
       logic [6:0] left;
       left = wait_words != 7'd0 ? wait_words - 7'd1 : 7'd0;
-      wait_words <= need > left ? need : left;
+      if (need > left && need >= on_move) wait_words <= need;
+      else if (on_move > left) wait_words <= on_move;
+      else wait_words <= left;
     end
 
   // COUNTED WORDS
@@ -309,8 +302,7 @@ module probe #(
   logic       codes_ok, count_now;
   logic [6:0] ok_history;                              // ok_history[k]: codes_ok k + 1 cycles ago
 
-  assign codes_ok = busy && live && !went_live && wait_words == 7'd0 && !vref_moved && vref_move == 3'd0
-                    && !move_sized;
+  assign codes_ok = busy && live && !went_live && wait_words == 7'd0 && !vref_moved && vref_move == 3'd0;
 
   always_ff @(posedge clk)
     if (!rst_n || (start && !busy)) ok_history <= '0;

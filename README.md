@@ -87,8 +87,8 @@ see `signoff/pending`.
 | power-up solve of the byte (cycles) | 111,936 | 250,000 | `logic` bench |
 | tracking re-solve (cycles) | 35,696 | 100,000 | `logic` bench |
 | slicer offset after VREF training, worst of 20 seeds (mV) | 4.08 tt, 5.47 ss, 4.94 ff | at most 10 | `slicer_offset` bench (transistor schematic) |
-| desmo_host cells at ss | 34,883 | 6,000 (plan) | `make synth` (yosys, ss Liberty) |
-| worst setup slack at ss, 5% derate (ns) | −0.197 | 0 | `make synth` (OpenSTA) |
+| desmo_host cells at ss | 36,034 | 6,000 (plan) | `make synth` (yosys, ss Liberty, Kogge-Stone adders) |
+| worst setup slack at ss, 5% derate (ns) | +0.043 (clk), +0.031 (clk2x) | 0 | `make synth` (OpenSTA) |
 | worst hold slack at ss (ns) | +0.069 | 0 | `make synth` |
 
 ### Blocks
