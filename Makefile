@@ -10,7 +10,7 @@ SEEDED := $(filter-out rx_slicer,$(BLOCK_BENCHES))
 # rx_dline takes about 11 CPU minutes and signoff runs it at ss and ff (delay_line)
 TEST_BENCHES := $(filter-out rx_dline,$(BLOCK_BENCHES))
 
-.PHONY: all venv channel model lane benches $(BLOCK_BENCHES) test pytest plots synth solver-synth crossed strobe-seeds clean
+.PHONY: all venv channel model lane benches $(BLOCK_BENCHES) test test-benches signoff-run pytest plots synth solver-synth crossed strobe-seeds clean
 
 all: venv channel model
 
@@ -62,8 +62,15 @@ $(BLOCK_BENCHES): all
 pytest: all model
 	$(PYTHON) -m pytest -q tests
 
-test: pytest
+# The unit tests and the block benches run beside signoff, each target's output
+# printed whole when it ends.
+test: all model
+	$(MAKE) -j3 --output-sync=target pytest test-benches signoff-run
+
+test-benches: all
 	$(MAKE) -j4 $(TEST_BENCHES)
+
+signoff-run: all model
 	$(SIGNOFF) run signoff/desmo.toml
 
 # CROSSED CORNERS

@@ -44,18 +44,18 @@ The lane characterises the slice at its corner, trains the logic on the model
 of that characterisation, and runs the transistor lane with the table, strobe
 delay code and VREF codes that the logic found, at the latency and slicer
 mapping of the logic's alignment. Figures from the `lane` bench in the
-`signoff run` of `.ci/run` on a clean clone of the commit that added the
-logic.
+`signoff run` of `.ci/run` on a clean clone of the commit that met 1 GHz in
+`make synth`.
 
 | figure | tt | ss | ff | ss wire 2 | limit |
 |---|---|---|---|---|---|
 | PRBS7 errors in 127 compared bits (preamble errors) | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 |
-| eye height at the slicer input (mV) | 464 | 340 | 688 | 288 | at least 180 at ss |
-| eye width at the slicer input (UI) | 0.910 | 0.904 | 0.918 | 0.848 | at least 0.55 at ss |
-| energy, both supplies (pJ/bit) | 0.752 | 0.638 | 0.749 | 0.664 | at most 2.7 at tt |
-| model eye height against the lane's (%) | 0.36 | 2.86 | 0.12 | 1.47 | at most 20 |
-| table entries 000 to 111 | 0 1 0 0 7 7 6 6 | 1 1 0 0 7 7 6 6 | two-level | 1 1 0 0 7 7 5 5 | |
-| delay code, VREF codes (E, O), latency (UI) | 78, 66 66, 30 | 51, 67 65, 30 | 50, 63 68, 31 | 65, 61 68, 29 | |
+| eye height at the slicer input (mV) | 491 | 294 | 688 | 245 | at least 180 at ss |
+| eye width at the slicer input (UI) | 0.926 | 0.852 | 0.918 | 0.860 | at least 0.55 at ss |
+| energy, both supplies (pJ/bit) | 0.703 | 0.656 | 0.751 | 0.663 | at most 2.7 at tt |
+| model eye height against the lane's (%) | 0.33 | 1.49 | 0.12 | 3.15 | at most 20 |
+| table entries 000 to 111, first half | two-level | 1 2 0 0 7 7 5 6 | two-level | 1 1 0 0 6 7 5 5 | |
+| delay code, VREF codes (E, O), latency (UI) | 78, 66 65, 30 | 51, 66 66, 30 | 50, 63 69, 31 | 65, 60 69, 29 | |
 
 ### Model and logic
 
@@ -67,25 +67,24 @@ estimates of the model with 1.55 ps rms jitter and 3.1 mV rms noise.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| long run errors, nine pins | 0 | stopped ¹ | 0 | 0 |
-| bits checked, smallest pin | 10.5 million | stopped ¹ | 5.4 million | at least 2 million |
-| smallest scanned eye width (UI) | 0.818 | stopped ¹ | 0.864 | at least 0.35 |
-| scan edges against the model's eye (steps) | 0 | stopped ¹ | 1 | at most 2 |
-| jitter and noise applied (rms) | 1.550 ps, 3.100 mV | | 1.550 ps, 3.100 mV | at least 1.5 ps, 3 mV |
-| eye width at 1e-15, estimate (UI) | 0.697 | | 0.747 | at least 0.3 (stretch) |
-| strobe jump at the supply step, pin 0 (ps) | +17.8 | | +9.5 | |
-| table swaps logged | 41 | | 9, all at power-up | |
+| long run errors, nine pins | 0 | 0 | 0 | 0 |
+| bits checked, smallest pin | 7.6 million | 8.9 million | 5.7 million | at least 2 million |
+| smallest scanned eye width (UI) | 0.818 | 0.808 | 0.835 | at least 0.35 |
+| scan edges against the model's eye (steps) | 1 | 0 | 0 | at most 2 |
+| jitter and noise applied (rms) | 1.550 ps, 3.100 mV | 1.550 ps, 3.100 mV | 1.550 ps, 3.100 mV | at least 1.5 ps, 3 mV |
+| eye width at 1e-15, estimate (UI) | 0.700 | 0.635 | 0.746 | at least 0.3 (stretch) |
+| strobe jump at the supply step, nine pins (ps) | +17.7 to +19.2 | −21.0 to −19.4 | +9.4 to +10.1 | |
+| table swaps logged (in the ramp, after the step) | 33 (4, 12) | 26 (1, 6) | 9 (0, 0) | |
 
-¹ At ss the logic counted decisions while a VREF was still settling (145 hits
-of the model's unsettled_use assertion), so the bench stops without figures;
-see `signoff/pending`.
+At ff every swap is at power-up: the solved tables stay two-level across the
+ramp and the step, so tracking finds nothing to change.
 
 | figure | value | limit | run |
 |---|---|---|---|
 | logic bench cases | 28 of 28 pass | no failure | `logic` bench (model, `tests/cases/model_tt.params`) |
 | outputs unknown after reset | 0 of 13 | 0 | `logic` bench, Icarus reset test |
-| power-up solve of the byte (cycles) | 111,936 | 250,000 | `logic` bench |
-| tracking re-solve (cycles) | 35,696 | 100,000 | `logic` bench |
+| power-up solve of the byte (cycles) | 113,184 | 250,000 | `logic` bench |
+| tracking re-solve (cycles) | 43,648 | 100,000 | `logic` bench |
 | slicer offset after VREF training, worst of 20 seeds (mV) | 4.08 tt, 5.47 ss, 4.94 ff | at most 10 | `slicer_offset` bench (transistor schematic) |
 | desmo_host cells at ss | 36,034 | 6,000 (plan) | `make synth` (yosys, ss Liberty, Kogge-Stone adders) |
 | worst setup slack at ss, 5% derate (ns) | +0.043 (clk), +0.031 (clk2x) | 0 | `make synth` (OpenSTA) |
@@ -102,9 +101,8 @@ see `signoff/pending`.
 | VREF DAC smallest step, ss with passives 20% low (LSB) | | 0.53 | | at least 0.25 | `vref_dac` |
 | channel loss at 4 GHz, 45 Ω ports (dB) | 2.00 | 2.40 | 1.64 | 2.0 ±0.1 at tt | `tests/test_channel.py`, `tools/plot_channel.py` |
 
-At ss the logic's table takes one code off a repeated bit and keeps full drive
-on the first bit after a transition; at ff the channel has so little ISI that
-the solver keeps two-level drive. With every wire load doubled at ss the lane
+At ss the logic's table lowers some levels below full drive (first half 1 2 0
+0 7 7 5 6); at tt and ff the solver on the model keeps two-level drive. With every wire load doubled at ss the lane
 still carries the PRBS, but the delay line's steps go erratic above code 112
 and codes 125 and 127 lose the strobe (see `signoff/pending`). The crossed
 corners (slow and cold, fast and hot at low supply, passives against
@@ -128,7 +126,7 @@ Two commands do all set-up on a fresh machine:
 
 ```
 make lane     # the slice at the typical corner: characterise, train the logic on the model, run PRBS7 through the lane
-make test     # unit tests, block benches at tt, then signoff run signoff/desmo.toml
+make test     # unit tests and block benches at tt, beside signoff run signoff/desmo.toml
 ```
 
 `make` builds the Python environment (`requirements.txt`), regenerates the
@@ -161,38 +159,38 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed in
 
 ## CPU time
 
-Measured in the `.ci/run` of the commit that added the logic, on a clean clone
+Measured in the `.ci/run` of the commit that met 1 GHz in `make synth`, on a clean clone
 on this machine (8 cores), with one ngspice thread a run. Bench CPU is what
 each bench printed for its own simulations.
 
 | part | CPU |
 |---|---|
-| `make all` and `make test`'s unit tests (463 tests) | 7.0 min wall for the tests |
-| lane, one corner: characterisation at one point | 545 to 577 s |
-| lane, one corner: the transistor lane transient | 590 to 712 s |
-| model, one corner: characterisation at three points | 1,521 to 1,701 s |
-| model, one corner: long run | 95 to 195 s |
-| logic: 28 cases and the reset test, four at a time | 888 s (335 s wall) |
-| slicer_offset, one corner: 20 seeds | 11.6 to 12.3 min |
-| logic fault (the logic bench on the patched copy) | 95 s wall |
-| `signoff run`, spec check (four lanes, three models, three slicer-offset runs, four delay lines, logic, DAC) | 37.4 min wall |
-| `.ci/run` whole | 49.7 min wall, 282 CPU-min |
+| `make all` and `make test`'s unit tests (465 tests) | 5.3 min wall for the tests |
+| lane, one corner: characterisation at one point | 586 to 626 s |
+| lane, one corner: the transistor lane transient | 588 to 734 s |
+| model, one corner: characterisation at three points | 1,902 to 1,963 s |
+| model, one corner: long run | 124 to 211 s |
+| logic: 28 cases and the reset test, four at a time | 1,066 s (391 s wall) |
+| slicer_offset, one corner: 20 seeds | 11.0 to 11.7 min |
+| logic fault (the logic bench on the patched copy) | 127 s wall |
+| `signoff run`, spec check (four lanes, three models, three slicer-offset runs, four delay lines, logic, DAC) | 43.0 min wall |
+| `.ci/run` whole | 53.1 min wall, 308 CPU-min |
 
 Block benches at tt from `make test` in the same CI run (four at a time), as
 CPU time. rx_dline runs in `signoff run` instead (`delay_line`).
 
 | bench | CPU |
 |---|---|
-| tx_leg | 1.2 s |
-| tx_clkbuf | 32 s |
-| tx_driver | 25 s |
-| tx_strobe_drv | 13 s |
-| tx_ser4 | 80 s |
-| rx_strobe | 3.7 s |
-| rx_ckgen | 4.7 s |
+| tx_leg | 1.8 s |
+| tx_clkbuf | 24 s |
+| tx_driver | 21 s |
+| tx_strobe_drv | 9.5 s |
+| tx_ser4 | 56 s |
+| rx_strobe | 3.2 s |
+| rx_ckgen | 3.3 s |
 | rx_strobe_path | 5.7 s |
-| rx_slicer | 11 s |
-| rx_slicer_offset | 97 s |
-| rx_vref_dac | 107 s |
+| rx_slicer | 8.9 s |
+| rx_slicer_offset | 55 s |
+| rx_vref_dac | 76 s |
 
 CI is over its 40-minute aim (`ci_time` in `signoff/pending`).
