@@ -447,3 +447,14 @@ CI
 * **Larger time step.** A 3.5 ps or 5 ps maximum step would cut the lane's
   CPU, but the pulse and delay decks at ff then stopped with "timestep too
   small" inside the first 5 ns. The decks keep 2 ps.
+* **CI time, bench order.** CI took 53.1 min on a clean clone, and the three
+  model benches, the longest, started 13 to 21 min into signoff and ended it.
+  Listing them first in signoff/desmo.toml changed nothing: signoff starts
+  its benches in the order of the specification's rows, so the lanes and
+  delay lines still went first. The configuration keeps its old order.
+* **CI time, tests beside signoff.** make test now runs the unit tests and
+  the block benches beside signoff rather than before it. CI took 48.9 min
+  wall (326 CPU-min, up from 308 because more runs share the cores), the
+  unit tests 12.3 min instead of 5.3, and the delay lines 15.5 to 17 min
+  instead of 12.5. The figures of every row were the same. The 40-minute
+  aim is still missed (``ci_time``).

@@ -159,38 +159,40 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed in
 
 ## CPU time
 
-Measured in the `.ci/run` of the commit that met 1 GHz in `make synth`, on a clean clone
-on this machine (8 cores), with one ngspice thread a run. Bench CPU is what
-each bench printed for its own simulations.
+Measured in the `.ci/run` of the commit that runs the unit tests beside
+signoff, on a clean clone on this machine (8 cores), with one ngspice thread a
+run. Bench CPU is what each bench printed for its own simulations; it rises when
+more runs share the cores. Every figure of the result tables above came out
+the same in that run and in the run before it, which the tables name.
 
 | part | CPU |
 |---|---|
-| `make all` and `make test`'s unit tests (465 tests) | 5.3 min wall for the tests |
-| lane, one corner: characterisation at one point | 586 to 626 s |
-| lane, one corner: the transistor lane transient | 588 to 734 s |
-| model, one corner: characterisation at three points | 1,902 to 1,963 s |
-| model, one corner: long run | 124 to 211 s |
-| logic: 28 cases and the reset test, four at a time | 1,066 s (391 s wall) |
-| slicer_offset, one corner: 20 seeds | 11.0 to 11.7 min |
-| logic fault (the logic bench on the patched copy) | 127 s wall |
-| `signoff run`, spec check (four lanes, three models, three slicer-offset runs, four delay lines, logic, DAC) | 43.0 min wall |
-| `.ci/run` whole | 53.1 min wall, 308 CPU-min |
+| `make test`'s unit tests (465 tests), beside signoff | 12.3 min wall |
+| lane, one corner: characterisation at one point | 671 to 695 s |
+| lane, one corner: the transistor lane transient | 612 to 698 s |
+| model, one corner: characterisation at three points | 1,895 to 1,948 s |
+| model, one corner: long run | 128 to 178 s |
+| logic: 28 cases and the reset test, four at a time | 1,071 s |
+| slicer_offset, one corner: 20 seeds | 12.1 to 12.6 min |
+| logic fault (the logic bench on the patched copy) | 115 s wall |
+| `signoff run`, spec check (four lanes, three models, three slicer-offset runs, four delay lines, logic, DAC) | 45.7 min wall |
+| `.ci/run` whole | 48.9 min wall, 326 CPU-min |
 
-Block benches at tt from `make test` in the same CI run (four at a time), as
-CPU time. rx_dline runs in `signoff run` instead (`delay_line`).
+Block benches at tt from `make test` in the same CI run (four at a time, beside
+signoff), as CPU time. rx_dline runs in `signoff run` instead (`delay_line`).
 
 | bench | CPU |
 |---|---|
 | tx_leg | 1.8 s |
-| tx_clkbuf | 24 s |
-| tx_driver | 21 s |
-| tx_strobe_drv | 9.5 s |
-| tx_ser4 | 56 s |
-| rx_strobe | 3.2 s |
-| rx_ckgen | 3.3 s |
-| rx_strobe_path | 5.7 s |
-| rx_slicer | 8.9 s |
-| rx_slicer_offset | 55 s |
-| rx_vref_dac | 76 s |
+| tx_clkbuf | 37 s |
+| tx_driver | 35 s |
+| tx_strobe_drv | 15 s |
+| tx_ser4 | 96 s |
+| rx_strobe | 4.4 s |
+| rx_ckgen | 4.0 s |
+| rx_strobe_path | 7.7 s |
+| rx_slicer | 14 s |
+| rx_slicer_offset | 88 s |
+| rx_vref_dac | 127 s |
 
 CI is over its 40-minute aim (`ci_time` in `signoff/pending`).
