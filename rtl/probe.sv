@@ -155,8 +155,8 @@ module probe #(
   // VREF BOUND
   // Largest distance of an engaged trial VREF E from its data code, as a bit length; a
   // probe keeps the data VREFs. Slicer O stays at its data code except in points marked
-  // vref. The bound is a cycle
-  // old, which is safe because a trial write that moves a VREF waits a full SETTLE.
+  // vref. The bound is a cycle old, which is safe because a trial write that moves a VREF
+  // waits a full SETTLE.
   logic [6:0] distance_or;
   logic [2:0] bound_bits, bound_now, bound_comb;
   logic [8:0] bound_pins;                              // unit_pins a cycle ago
@@ -205,8 +205,8 @@ module probe #(
   // In a granted slot the trials go live from the fifth word, once the last user word has
   // been sampled. The window closes restore words before the slot ends: four, or the DAC
   // settling of the largest VREF move made in the slot plus two. The pin bank registers
-  // applying, so the data codes are back two words before the end, or settled by it. A VREF between
-  // two trials lies within that move too. The window closes once a slot.
+  // applying, so the data codes are back two words before the end, or settled by it. A
+  // VREF between two trials lies within that move too. The window closes once a slot.
   logic       closed, window, open_now, engaged_window, window_q;
   logic [2:0] slot_bits;
   logic [6:0] restore_words;

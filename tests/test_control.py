@@ -78,10 +78,9 @@ def test_levels_and_cursors_within_a_code(bench):
         assert abs(number(figures, f"levels.code{code}") - float(figures[f"levels.true{code}"])) <= 1.0
 
 
-# A listed miss: a probe point that starts right after a point at a trial VREF does not
-# wait for the VREF to return. The return at word 335598 is 15 codes, which takes about
-# 9 ns on this bench's 2 ns DAC, so the bench counts 254 uses of unsettled words. Pin 4
-# also ends with its VREF 5 codes off the eye centre.
+# The cursor refresh hands the pins back to their data VREFs with no trial write, and on
+# this bench's 2 ns DAC the return of 15 codes takes about 9 ns: the engine must wait it
+# out before the tracker's next probe counts a word.
 def test_tracking_keeps_user_data_clean(bench):
     figures = run_case(bench, "track")
     assert number(figures, "track.user_errors") == 0
@@ -107,9 +106,7 @@ def test_unknown_case_fails(bench):
         run_case(bench, "no_such_case")
 
 
-# A listed miss: the tracker re-centres one pin at a time, and a drift of 2.4 UI in
-# 100,000 words outruns a round of probes and the cursor refresh between rounds, so the
-# strobe slips by whole UIs before a pin is visited again.
+# A drift of 2.4 UI in 100,000 words, which the probe rounds must follow to the range end.
 def test_drift_past_the_range_saturates_the_delay(bench):
     figures = run_case(bench, "delay_end")
     assert all(number(figures, f"delay_end.pin{pin}.delay") == 127 for pin in range(9))
