@@ -11,15 +11,17 @@ vstb stb 0 pulse(0 {vdd} 92.5p 15p 15p 110p 250p)
 rstb stb in {200*rpass}
 
 * CODE
-* Binary count through 1 kohm with 20 ps edges. Code k is held from (k+1) ns to (k+2) ns,
-* and code 0 also from time zero, so the line runs for a nanosecond before the first hold.
-vd0 c0 0 pulse(0 {vdd} 1.99n 20p 20p 0.98n 2n)
-vd1 c1 0 pulse(0 {vdd} 2.99n 20p 20p 1.98n 4n)
-vd2 c2 0 pulse(0 {vdd} 4.99n 20p 20p 3.98n 8n)
-vd3 c3 0 pulse(0 {vdd} 8.99n 20p 20p 7.98n 16n)
-vd4 c4 0 pulse(0 {vdd} 16.99n 20p 20p 15.98n 32n)
-vd5 c5 0 pulse(0 {vdd} 32.99n 20p 20p 31.98n 64n)
-vd6 c6 0 pulse(0 {vdd} 64.99n 20p 20p 63.98n 128n)
+* Binary count through 1 kohm with 20 ps edges. Code k is held for five strobe periods, from
+* 1.25 (k+1) ns, and code 0 also from time zero, so the line runs before the first hold. At ss
+* with doubled wire loads the top codes delay 0.8 ns, and the low pulse after the first edges
+* of a hold must still leave the line within it.
+vd0 c0 0 pulse(0 {vdd} 2.49n 20p 20p 1.23n 2.5n)
+vd1 c1 0 pulse(0 {vdd} 3.74n 20p 20p 2.48n 5n)
+vd2 c2 0 pulse(0 {vdd} 6.24n 20p 20p 4.98n 10n)
+vd3 c3 0 pulse(0 {vdd} 11.24n 20p 20p 9.98n 20n)
+vd4 c4 0 pulse(0 {vdd} 21.24n 20p 20p 19.98n 40n)
+vd5 c5 0 pulse(0 {vdd} 41.24n 20p 20p 39.98n 80n)
+vd6 c6 0 pulse(0 {vdd} 81.24n 20p 20p 79.98n 160n)
 rd0 c0 d0 {1k*rpass}
 rd1 c1 d1 {1k*rpass}
 rd2 c2 d2 {1k*rpass}
@@ -40,7 +42,7 @@ cload out 0 {2f*cpass} ; rx_ckgen input
 save v(in) v(out) v(vdd_rx) i(vrx)
 
 * A 2 ps step moves every code step by less than 0.1 ps against a 1 ps step, at half the CPU.
-tran 2p 129n 0 2p
+tran 2p 161.25n 0 2p
 
 let vsup = v(vdd_rx)[0]
 let vmid = 0.5*vsup
@@ -48,7 +50,7 @@ let vlow = 0.1*vsup
 let vhigh = 0.9*vsup
 
 * EDGES PER CODE
-* The line is up to 0.6 ns long at ss, so the last edges of a hold would still be inside it at
+* The line is up to 0.8 ns long at ss, so the last edges of a hold would still be inside it at
 * the next change. The first rising and falling edges of each hold are measured instead, and
 * both must leave the line before the next change. Each output edge is searched for from the
 * previous code's delay less 80 ps rather than by counting edges, because a code change with
@@ -64,11 +66,22 @@ let fails = 0
 let late = 0
 let flight = 0
 let dropped = 0
-let lastr = 80p
-let lastf = 80p
+
+* The first edges of the run, under code 0, seed the search of the first hold. A fixed guess
+* cannot serve every corner, because code 0 delays 60 ps at ff and 200 ps at ss with doubled
+* wire loads, more than one strobe half period apart.
+let lastr = -1
+let lastf = -1
+meas tran lastr trig v(in) val=$&vmid rise=1 targ v(out) val=$&vmid rise=1 > /dev/null
+meas tran lastf trig v(in) val=$&vmid fall=1 targ v(out) val=$&vmid fall=1 > /dev/null
+if lastr <= 0 | lastf <= 0
+  let fails = fails + 1
+  let lastr = 80p
+  let lastf = 80p
+end
 let k = 0
 while k < 128
-  let tin = (k + 1)*1n
+  let tin = (k + 1)*1.25n
   let tor = tin + 20p + lastr
   let tof = tin + 145p + lastf
   let dr = -1
@@ -86,7 +99,7 @@ while k < 128
   if dr <= 0 | df <= 0 | tr <= 0 | tf <= 0 | th <= 0 | tl <= 0
     let fails = fails + 1
   end
-  if df > 765p | dr > 890p
+  if df > 1015p | dr > 1140p
     let late = late + 1
   end
   if k > 0
@@ -134,8 +147,8 @@ let slewmax = 1e12*vecmax(slew)
 let widthmin = 1e12*vecmin(width)
 let flightmax = 1e12*flight
 
-* Code 64 is held from 65 ns, and the last edge that entered under code 63 has left by 65.5 ns.
-meas tran charge integ i(vrx) from=65.5n to=65.75n > /dev/null
+* Code 64 is held from 81.25 ns, and the last edge that entered under code 63 has left by 82 ns.
+meas tran charge integ i(vrx) from=82n to=82.25n > /dev/null
 let energy = -1e15*charge*vsup
 
 echo delay_code0_ps = $&delay0
@@ -154,7 +167,7 @@ echo failed_edges = $&fails
 echo late_edges = $&late
 
 let tend = time[length(time) - 1]
-if tend > 128.99n
+if tend > 161.24n
   echo DESMO_DONE
 end
 .endc
