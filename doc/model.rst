@@ -251,7 +251,8 @@ are assumed, so the width is an estimate.
 Assertions
 ----------
 
-Each is counted and printed as ``assert.NAME``; any hit makes the bench exit non-zero.
+Each is counted and printed as ``assert.NAME``, and the sum as ``run.assertion_hits``.
+Any hit, or any failed check (``run.failed_checks``), makes the binary exit non-zero.
 
 ========================= ===================================================================
 name                      hit when
@@ -282,8 +283,12 @@ and runs the long run of the binary with ``+seed=1``. Every pin draws its noise 
 jitter from generators of its own, seeded from the run's seed and the pin. The bench
 stops with a non-zero exit before characterising when ``build/model/desmo_bench`` does
 not exist, and whenever a deck, the binary, the eye dump or any figure fails to run or
-to parse. ``--params FILE`` reuses a parameter file and skips the characterisation,
-for work on the model alone.
+to parse. A long run that reaches its end but fails its own checks or hits an assertion
+is a result, not a stop: the bench prints ``failed_checks`` and ``assertion_hits`` with
+the counts the run printed, and exits 0, so that the rows judge it. A run that stopped
+in training prints ``bits`` as 0 and no ``errors``, and no figure is taken from a part of
+the run that did not happen. ``--params FILE`` reuses a parameter file and skips the
+characterisation, for work on the model alone.
 
 The bench prints its figures without a prefix, and signoff adds ``model.``:
 
@@ -301,6 +306,9 @@ figure                     meaning
 ``eye_width_1e15_pin``     pin of that width
 ``table_swaps``            table swaps over the run
 ``scans_complete``         complete scans over the run
+``failed_checks``          ``run.failed_checks``: training not finished, a scan not
+                           complete, fewer bits than asked, the logic's fail flag
+``assertion_hits``         ``run.assertion_hits``, the sum of the assertions above
 ``characterise_cpu_s``     CPU seconds of the characterisation decks
 ``long_run_cpu_s``         CPU seconds of the long run
 ========================== ==============================================================

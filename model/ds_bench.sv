@@ -416,6 +416,8 @@ module ds_bench;
     close_dumps();
     print_hits();
     foreach (failures[k]) $display("failed: %s", failures[k]);
+    $display("run.assertion_hits = %0d", hit_count());
+    $display("run.failed_checks = %0d", failures.size());
     $fflush();
     if (hit_count() > 0 || failures.size() > 0) $fatal(1, "%0d assertion hits, %0d failed checks", hit_count(), failures.size());
     $finish;

@@ -101,8 +101,11 @@ task automatic run_long();
   train(train_words, ok, taken);
   $display("model.train_words = %0d", taken);
   if (!ok) begin
-    failures.push_back("power-up training did not finish");
+    reg_read(FAIL_REG, value);
+    failures.push_back($sformatf("power-up training did not finish (fail code %0d, pin %0d)", value[7:0], value[11:8]));
     $fclose(fd);
+    $display("model.bits = 0");
+    for (int pin = 0; pin < PINS; pin++) $display("model.bits_pin%0d = 0", pin);
     return;
   end
   read_latencies();

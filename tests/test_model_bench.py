@@ -10,8 +10,9 @@ Q = budget.Q_1E15
 
 
 # FAKE LONG RUN
-def long_output(bits=(2500000,) * PINS, errors=(0,) * PINS, noise=3.0, jitter=1.5):
+def long_output(bits=(2500000,) * PINS, errors=(0,) * PINS, noise=3.0, jitter=1.5, failed=0, hits=0):
     lines = [f"model.errors = {sum(errors)}", f"model.bits = {min(bits)}",
+             f"run.failed_checks = {failed}", f"run.assertion_hits = {hits}",
              "model.scan_eye_width_ui = 0.7", f"model.jitter_rms_ps = {jitter}",
              f"model.noise_rms_mv = {noise}", "model.scan_error_steps = 1", "model.scans_complete = 27",
              "model.table_swaps = 1", "model.eye_dump = eye.txt", "model.step_time_us = 500.0",
@@ -133,9 +134,47 @@ def test_bench_prints_figures_without_the_prefix(bench_with):
 
 
 def test_bench_fails_when_the_binary_fails(bench_with):
+    text = long_output().replace("run.failed_checks = 0\n", "").replace("run.assertion_hits = 0\n", "")
+    code, printed = bench_with(text, status=1)
+    assert code != 0
+    assert printed.out == ""
+
+
+def test_bench_fails_on_an_exit_that_its_checks_do_not_explain(bench_with):
     code, printed = bench_with(long_output(), status=1)
     assert code != 0
     assert printed.out == ""
+
+
+def test_a_run_that_stops_in_training_prints_its_checks_and_no_errors(bench_with):
+    text = ("model.train_words = 2000000\nmodel.bits = 0\n"
+            + "".join(f"model.bits_pin{pin} = 0\n" for pin in range(PINS))
+            + "failed: power-up training did not finish\nrun.assertion_hits = 0\nrun.failed_checks = 1\n")
+    code, printed = bench_with(text, status=1)
+    figures = model.parse_figures(printed.out)
+    assert code == 0
+    assert figures["failed_checks"] == 1 and figures["assertion_hits"] == 0
+    assert figures["bits"] == 0
+    assert "errors" not in figures and "scan_eye_width_ui" not in figures
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_run_with_assertion_hits_keeps_its_counts(bench_with, order):
+    errors = [0, 0, 2, 0, 0, 0, 0, 5, 0][::order]
+    code, printed = bench_with(long_output(errors=errors, hits=7), status=1)
+    figures = model.parse_figures(printed.out)
+    assert code == 0
+    assert figures["assertion_hits"] == 7 and figures["failed_checks"] == 0
+    assert figures["errors"] == 7 and figures["bits"] == 2500000
+    assert figures["scan_error_steps"] == 1
+    assert "eye_width_1e15_ui" not in figures
+
+
+def test_a_clean_run_prints_zero_checks(bench_with):
+    code, printed = bench_with(long_output())
+    figures = model.parse_figures(printed.out)
+    assert code == 0
+    assert figures["failed_checks"] == 0 and figures["assertion_hits"] == 0
 
 
 def test_bench_fails_on_a_missing_figure(bench_with):

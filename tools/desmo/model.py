@@ -41,6 +41,14 @@ class ModelError(RuntimeError):
     pass
 
 
+class RunFailed(ModelError):
+    """The bench ran to its end and failed its own checks; figures holds what it printed."""
+
+    def __init__(self, message, figures):
+        super().__init__(message)
+        self.figures = figures
+
+
 # PARAMETER AND STIMULUS FILES
 def write_records(path, command, records):
     """One `name count values` record a line after a header naming the generator."""
@@ -253,7 +261,10 @@ def run(mode, params, binary=BINARY, seed=1, options=(), cwd=None, timeout=None,
     figures = parse_figures(result.stdout)
     if result.returncode != 0:
         tail = "\n".join((result.stdout + result.stderr).splitlines()[-15:])
-        raise ModelError(f"desmo_bench +mode={mode} exited {result.returncode}:\n{tail}")
+        message = f"desmo_bench +mode={mode} exited {result.returncode}:\n{tail}"
+        if "run.failed_checks" in figures and "run.assertion_hits" in figures:
+            raise RunFailed(message, figures)
+        raise ModelError(message)
     missing = [name for name in MODE_FIGURES.get(mode, []) if name not in figures]
     if missing:
         raise ModelError(f"desmo_bench +mode={mode} printed no {', '.join(missing)}")

@@ -97,13 +97,15 @@ def characterised(setup, workers, command):
 
 
 def long_run(params_file, folder, binary, seed):
+    """Figures, eye dump and CPU of the long run; a run that ended on its own failed checks
+    returns what it printed, with no eye."""
     eye = folder / "model_eye.txt"
     transcript = folder / "long.log"
     before = child_cpu()
     try:
         figures = model.run("long", params_file, binary=binary, seed=seed, options=[f"+eye={eye}"],
                             cwd=folder, transcript=transcript)
-    except model.ModelError:
+    except model.ModelError as error:
         # what the run got to still helps: its swaps, the step and each assertion's count
         if transcript.exists():
             text = transcript.read_text()
@@ -114,10 +116,30 @@ def long_run(params_file, folder, binary, seed):
             for line in text.splitlines():
                 if line.startswith("failed:") or (line.startswith("assert.") and not line.endswith(" = 0")):
                     log(line)
-        raise
+        if not isinstance(error, model.RunFailed):
+            raise
+        return error.figures, None, child_cpu() - before
     finally:
         log(f"long run {child_cpu() - before:.0f} CPU-s, transcript {transcript}")
     return figures, budget.read_eye(eye), child_cpu() - before
+
+
+def failed_figures(figures):
+    """Figures of a long run that failed its own checks: the checks, and the counts it printed.
+
+    Errors are left out when no traffic ran, and nothing is taken from a part of the run
+    that did not happen, so those rows fail as missing."""
+    out = {"failed_checks": int(number(figures, "run.failed_checks")),
+           "assertion_hits": int(number(figures, "run.assertion_hits"))}
+    if out["failed_checks"] == 0 and out["assertion_hits"] == 0:
+        raise BenchError("the long run exited non-zero with no failed check or assertion")
+    out["bits"] = int(smallest_over_pins(figures, "bits"))
+    if "model.errors" in figures:
+        out["errors"] = int(sum(per_pin(figures, "errors")))
+    for name in FIGURES:
+        if f"model.{name}" in figures:
+            out[name] = number(figures, f"model.{name}")
+    return out
 
 
 def parse_args(argv):
@@ -150,8 +172,13 @@ def bench(args):
     binary = model.bench_binary(folder, log=log, build_missing=False)
     figures, eyes, long_cpu = long_run(params_file, folder, binary, args.seed)
 
-    log_events(figures)
-    out = long_figures(figures, eyes)
+    if eyes is None:
+        out = failed_figures(figures)
+    else:
+        log_events(figures)
+        out = long_figures(figures, eyes)
+        out.update(failed_checks=int(number(figures, "run.failed_checks")),
+                   assertion_hits=int(number(figures, "run.assertion_hits")))
     out["characterise_cpu_s"] = round(characterise_cpu)
     out["long_run_cpu_s"] = round(long_cpu)
     return out
