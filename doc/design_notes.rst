@@ -119,7 +119,49 @@ Receiver
   the line swallows the strobe at code 127 (the clock generator's output
   stops), and the lane's characterisation stopped there. The lane now marks a
   code that passes no edge, never chooses it, and prints how many codes pass.
-  The line itself still has to pass every code at wire 2.
+* **Pulse lost along the line at wire 2.** With 16 taps of up to 8 units, a
+  tap at code 127 added about 35 ps at ss with doubled wire loads, and its
+  edges took up most of the strobe's 125 ps pulse, so the pulse narrowed tap
+  by tap. Above code 112 the steps went erratic (−16 to +19 ps), codes 125
+  and 127 lost the strobe, and the line's bench at ss found no edge. The same
+  127 units now sit on 32 taps of at most 4 units (bits 6 and 5 on every tap,
+  bit 4 on every other pair, bits 3 to 0 on the rest), and a code step still
+  changes each tap by one unit at most. The bench at seed 1 then passes every
+  code: largest step 5.05 ps at ss and 6.27 ps at ss with wire 2, smallest
+  1.97 and 2.36 ps, range 274 ps at ff and 307 ps at ff with wire 2, and rise
+  against fall within 5.6 ps at ss (13.4 ps before). Code 0 costs 64 ps more
+  at ss (171 ps), and the line has half as many devices again.
+* **Delay-line bench hold too short.** With the longer line, the low pulse
+  after the first edges of a 1 ns hold left the line after the next change at
+  ss with wire 2, and its measure ran out of the run. Each code is now held
+  for five strobe periods (1.25 ns), which costs the bench a quarter more
+  CPU. The first hold's search started from a fixed 80 ps guess, which put
+  the search window of code 0 across a pulse at ss (one failed edge and a
+  −126 ps pulse). It now starts from the first edges of the run.
+* **Code steps with the strobe running.** ``benches/rx_dline_live.sp`` steps
+  the code across the carries 31 to 32, 63 to 64 and 95 to 96 and back with
+  the 4 GHz strobe running through rx_dline, rx_ckgen and both slicers, each
+  direction at five phases of the strobe period, so the edges in flight at
+  the steps sit every 25 ps along the line. Every edge that can be in the
+  line at a step is judged at ck_e and ck_o against the interval between the
+  two codes' settled delays. At seed 1 on the line of 32 taps no pulse was
+  lost at any corner, the narrowest slicer clock pulse was 83.8 ps at ss
+  (75.4 ps with wire 2, 91.0 at tt, 97.8 at ff), and the worst edge error
+  was 38.0 ps at ss (48.8, 30.7 and 26.8), always at 63 to 64. That is far
+  more than one step, so the plan's aim of an error near one step is not
+  met. Decisions are discarded while a code changes, so the bench's rows
+  hold what can outlast the change: no lost pulse, which would swap the
+  slicers' parity, and no clock pulse shorter than the slicer's 60 ps
+  decision point. The edge error stays open (``dline_step_inflight``).
+* **Capacitor history in a code step.** A load switch that opens leaves its
+  capacitors at the tap's level, and they take charge from the tap when it
+  closes unless the tap is back at that level. In trials of the 63 to 64
+  step at ss, holds of an even number of half periods read at most 4.7 ps
+  after the first step, odd ones 31 to 38 ps at every phase, and the first
+  step after the operating point 37 to 41 ps. The bench holds for odd numbers
+  of half periods, since the tracker's holds are not tied to the strobe. The
+  first step after a long hold is covered at one phase per carry, upward
+  only.
 * **Sparse matrix order.** ngspice's Sparse solver chose a pivot order with
   about 30,900 fill-ins for the line at ss and ran six times slower. The line's
   benches and the lane's delay characterisation use KLU.
@@ -388,8 +430,8 @@ Characterisation
 * **Delay line drops the strobe at wire 2.** At ss with doubled wire loads
   the lane seed passes no clean edge at codes 120 and 127, and pin 5's seed
   none at code 112. The nearest passing code's offset stands in, and the
-  lane prints how many pin clock codes passed (46 of 48 there). The circuit
-  is still to be mended (``dline_wire2_top_code``).
+  lane prints how many pin clock codes passed (46 of 48 there). The line of
+  32 taps (Receiver) passes every code there.
 * **Characterisation CPU.** One point at tt took 853 CPU-s. The strobe and
   pin decks now run at a 2 ps maximum step (clock curve +0.34 to +1.16 ps,
   under half a code), the VREF DACs in the clock decks are replaced by their

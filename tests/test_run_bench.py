@@ -179,3 +179,93 @@ def test_cpu_seconds_add_up_and_a_missing_file_shows(tmp_path):
     (tmp_path / "rx_strobe.ff.cpu").write_text("cpu_seconds = 4\n")
     assert run_bench.cpu_seconds(tmp_path, ["rx_strobe", "rx_ckgen"], "ss") == "8"
     assert run_bench.cpu_seconds(tmp_path, ["rx_strobe", "rx_ckgen"], "ff") == "-"
+
+
+# WIRE LOADS DOUBLED
+LANE = {"prbs7_errors": 0, "prbs7_bits": 127, "eye_height_mv": 316.1, "eye_width_ui": 0.904,
+        "energy_pj_per_bit": 0.637, "model_eye_error_pct": 4, "logic_trained": 1, "delay_codes_passing": 128}
+CONDITIONS = ("tt", "tt_wire2", "ss", "ss_wire2", "ff", "ff_wire2")
+
+
+def verdicts(text, bench):
+    line = next(line for line in text.split("verdict")[1].splitlines() if line.startswith(bench))
+    return line.split()[1:]
+
+
+def cells(text, bench, figure, count):
+    line = next(line for line in text.splitlines() if line.split()[:2] == [bench, figure])
+    return [line[37 + 20 * column:57 + 20 * column].strip() for column in range(count)]
+
+
+@pytest.mark.parametrize("wire1, wire2", [(10.0, 11.0), (11.0, 10.0)])
+def test_wire2_column_is_set_against_its_own_corner(tmp_path, wire1, wire2):
+    for condition, delay in [("tt", wire1), ("tt_wire2", wire2), ("ss", 14.0), ("ss_wire2", 15.5)]:
+        write_run(tmp_path, "rx_strobe", condition, {"duty_ps": 0.5, "delay_ps": delay})
+    text, failed = run_bench.table(tmp_path, ["rx_strobe"], ["tt", "tt_wire2", "ss", "ss_wire2"])
+    assert not failed
+    assert cells(text, "rx_strobe", "delay_ps", 4) == [f"{wire1:g}", f"{wire2:g} ({wire2 - wire1:+g})",
+                                                     "14", "15.5 (+1.5)"]
+
+
+@pytest.mark.parametrize("figure, value, judged", [("eye_height_mv", 170, ("ss", "ss_wire2")),
+                                                   ("eye_width_ui", 0.5, ("ss", "ss_wire2")),
+                                                   ("energy_pj_per_bit", 3.0, ("tt", "tt_wire2")),
+                                                   ("prbs7_errors", 1, CONDITIONS),
+                                                   ("prbs7_errors", -1, CONDITIONS),
+                                                   ("prbs7_bits", 126, CONDITIONS),
+                                                   ("model_eye_error_pct", 21, CONDITIONS),
+                                                   ("logic_trained", 0, CONDITIONS)])
+def test_lane_rows_are_judged_where_the_specification_sets_them(tmp_path, figure, value, judged):
+    for condition in CONDITIONS:
+        write_run(tmp_path, "lane", condition, {**LANE, figure: value})
+    text, failed = run_bench.table(tmp_path, ["lane"], list(CONDITIONS))
+    assert failed
+    assert verdicts(text, "lane") == ["FAIL" if condition in judged else "pass" for condition in CONDITIONS]
+    marked = [cell.endswith("!") for cell in cells(text, "lane", figure, len(CONDITIONS))]
+    assert marked == [condition in judged for condition in CONDITIONS]
+
+
+def test_lane_passes_at_its_limits(tmp_path):
+    write_run(tmp_path, "lane", "ss", {**LANE, "eye_height_mv": 180, "eye_width_ui": 0.55,
+                                       "model_eye_error_pct": 20})
+    write_run(tmp_path, "lane", "tt", {**LANE, "energy_pj_per_bit": 2.7})
+    text, failed = run_bench.table(tmp_path, ["lane"], ["tt", "ss"])
+    assert not failed and verdicts(text, "lane") == ["pass", "pass"]
+    assert "x >= 180 at ss" in text and "x <= 2.7 at tt" in text
+
+
+def test_stopped_lane_and_missing_figure_are_shown_as_such(tmp_path):
+    write_run(tmp_path, "lane", "ss", {}, status=1, error="lane: timestep too small\n")
+    write_run(tmp_path, "lane", "ss_wire2", {name: value for name, value in LANE.items()
+                                             if name != "eye_height_mv"})
+    text, failed = run_bench.table(tmp_path, ["lane"], ["ss", "ss_wire2", "ff"])
+    assert failed
+    assert cells(text, "lane", "eye_height_mv", 3) == ["stopped", "missing", "no run"]
+    assert cells(text, "lane", "eye_width_ui", 3) == ["stopped", "0.904 (?)", "no run"]
+    assert verdicts(text, "lane") == ["STOP", "FAIL", "STOP"]
+    assert "lane at ss: stopped: lane: timestep too small" in text
+    assert "lane at ss_wire2: no figure eye_height_mv" in text
+
+
+@pytest.mark.parametrize("figures, verdict", [({"residual_max_mv": 9.9, "seeds": 20}, "pass"),
+                                              ({"residual_max_mv": 10.1, "seeds": 20}, "FAIL"),
+                                              ({"residual_max_mv": 9.9, "seeds": 19}, "FAIL"),
+                                              ({"seeds": 20}, "FAIL")])
+def test_slicer_offset_rows(tmp_path, figures, verdict):
+    write_run(tmp_path, "slicer_offset", "ff_wire2", figures)
+    text, failed = run_bench.table(tmp_path, ["slicer_offset"], ["ff_wire2"])
+    assert failed == (verdict == "FAIL")
+    assert verdicts(text, "slicer_offset") == [verdict]
+
+
+def test_command_benches_only_when_named(monkeypatch, tmp_path, capsys):
+    assert main(monkeypatch, "--table", str(tmp_path), "--conditions", "tt") == 1
+    benches = {line.split()[0] for line in capsys.readouterr().out.split("verdict")[0].splitlines()[1:]
+               if line.strip()}
+    assert benches == set(run_bench.TABLE) - {"lane", "slicer_offset"}
+    write_run(tmp_path, "slicer_offset", "tt", {"residual_max_mv": 4, "seeds": 20})
+    assert main(monkeypatch, "--table", str(tmp_path), "--benches", "slicer_offset",
+                "--conditions", "tt") == 0
+    with pytest.raises(SystemExit) as stop:
+        main(monkeypatch, "--table", str(tmp_path), "--benches", "nokit", "--conditions", "tt")
+    assert stop.value.code == 2

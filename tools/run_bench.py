@@ -84,35 +84,50 @@ def overrides(args):
     return params
 
 
-# CROSSED-CORNER TABLE
+# TABLE OF SAVED RUNS
 class Row:
-    def __init__(self, figure, low=None, high=None, magnitude=False, binding=True, derive=None):
+    def __init__(self, figure, low=None, high=None, magnitude=False, binding=True, derive=None,
+                 corners=None):
         self.figure = figure
         self.low = low
         self.high = high
         self.magnitude = magnitude     # judge |value|
         self.binding = binding         # a miss is a failure; otherwise it misses a design point
         self.derive = derive
+        self.corners = corners         # judged only at these corners, with any wire load
 
     def value(self, figures):
         if self.derive is not None:
             return self.derive(figures)
         return figures[self.figure]
 
-    def misses(self, value):
+    def applies(self, condition):
+        return self.corners is None or condition is None or corner_of(condition) in self.corners
+
+    def misses(self, value, condition=None):
+        if not self.applies(condition):
+            return False
         judged = abs(value) if self.magnitude else value
         return ((self.low is not None and judged < self.low)
                 or (self.high is not None and judged > self.high))
 
     def bound(self):
         text = "|x|" if self.magnitude else "x"
+        where = f" at {', '.join(self.corners)}" if self.corners else ""
         if self.low is not None and self.high is not None:
-            return f"{self.low:g}..{self.high:g}" if self.low != self.high else f"= {self.low:g}"
-        if self.high is not None:
-            return f"{text} <= {self.high:g}"
-        if self.low is not None:
-            return f"{text} >= {self.low:g}"
-        return ""
+            text = f"{self.low:g}..{self.high:g}" if self.low != self.high else f"= {self.low:g}"
+        elif self.high is not None:
+            text = f"{text} <= {self.high:g}"
+        elif self.low is not None:
+            text = f"{text} >= {self.low:g}"
+        else:
+            return ""
+        return text + where
+
+
+def corner_of(condition):
+    """The locked corner a condition sets out from: ss for ss, ss_cold and ss_wire2."""
+    return condition.split("_")[0]
 
 
 def _extreme(pick, *names):
@@ -121,7 +136,17 @@ def _extreme(pick, *names):
 
 IMPEDANCES = [f"z_c{code}_ohm" for code in range(8)]
 
+# run by tools/corner.py, not from benches/, so left out of a table unless named
+COMMAND_BENCHES = ("lane", "slicer_offset")
+
 TABLE = {
+    "lane": [Row("prbs7_errors", low=0, high=0), Row("prbs7_bits", low=127),
+             Row("eye_height_mv", low=180, corners=("ss",)),
+             Row("eye_width_ui", low=0.55, corners=("ss",)),
+             Row("energy_pj_per_bit", high=2.7, corners=("tt",)),
+             Row("model_eye_error_pct", high=20), Row("logic_trained", low=1),
+             Row("delay_codes_passing")],
+    "slicer_offset": [Row("residual_max_mv", high=10), Row("seeds", low=20)],
     "tx_clkbuf": [Row("skew_ps", high=2, binding=False), Row("delay_ps"), Row("rise_max_ps")],
     "tx_ser4": [Row("bit_errors", high=0), Row("extra_crossings", low=0, high=0),
                 Row("crossing_spread_ps"), Row("latency_ps"), Row("pulse_high_min_ps")],
@@ -142,6 +167,10 @@ TABLE = {
                  Row("range_ps", low=140), Row("delay_code0_ps"), Row("delay_code127_ps"),
                  Row("dropped_pulses"), Row("failed_edges", high=0),
                  Row("late_edges", high=0)],
+    "rx_dline_live": [Row("inflight_error_max_ps", high=8, binding=False), Row("ck_pulse_min_ps", low=60),
+                      Row("dropped_pulses", high=0), Row("failed_edges", high=0),
+                      Row("delay_code31_ps"), Row("delay_code32_ps"), Row("delay_code63_ps"),
+                      Row("delay_code64_ps"), Row("delay_code95_ps"), Row("delay_code96_ps")],
     "rx_slicer": [Row("decision_max_ps", high=60, binding=False), Row("wrong_decisions", high=0),
                   Row("kickback_ref_mv")],
     "rx_slicer_offset": [Row("offset_mv"), Row("hysteresis_mv"),
@@ -167,7 +196,7 @@ def read_result(path):
     return figures, None
 
 
-def judge(bench, figures):
+def judge(bench, figures, condition=None):
     """Each row's value, the verdict of the run, and the figures it lacks."""
     values, verdict, missing = {}, "pass", []
     for row in TABLE[bench]:
@@ -177,7 +206,7 @@ def judge(bench, figures):
             missing.append(row.figure)
             verdict = "FAIL"
             continue
-        if row.misses(values[row.figure]):
+        if row.misses(values[row.figure], condition):
             verdict = "FAIL" if row.binding else ("point" if verdict == "pass" else verdict)
     return values, verdict, [f"no figure {name}" for name in missing]
 
@@ -200,8 +229,8 @@ def table(folder, benches, conditions):
     for bench in benches:
         for condition in conditions:
             figures, stop = read_result(folder / f"{bench}.{condition}.out")
-            results[bench, condition] = (judge(bench, figures) if figures is not None
-                                         else ({}, "STOP", [stop]))
+            results[bench, condition] = (judge(bench, figures, condition) if figures is not None
+                                         else (None, "STOP", [stop]))
 
     def line(first, second, cells, last=""):
         return f"{first:<17}{second:<20}" + "".join(f" {cell:>19}" for cell in cells) + last
@@ -211,17 +240,20 @@ def table(folder, benches, conditions):
         for row in TABLE[bench]:
             cells = []
             for condition in conditions:
-                value = results[bench, condition][0].get(row.figure)
-                if value is None:
-                    cells.append("-")
+                values, _, notes = results[bench, condition]
+                if values is None:
+                    cells.append("no run" if notes == ["no result"] else "stopped")
                     continue
+                if row.figure not in values:
+                    cells.append("missing")
+                    continue
+                value = values[row.figure]
                 text = f"{value:.4g}"
-                reference = condition.split("_")[0]
+                reference = corner_of(condition)
                 if reference != condition and reference in conditions:
-                    base = results[bench, reference][0].get(row.figure)
-                    if base is not None:
-                        text += f" ({value - base:+.3g})"
-                if row.misses(value):
+                    base = (results[bench, reference][0] or {}).get(row.figure)
+                    text += f" ({value - base:+.3g})" if base is not None else " (?)"
+                if row.misses(value, condition):
                     text += " !" if row.binding else " *"
                 cells.append(text)
             lines.append(line(bench, row.figure, cells, f"  {row.bound()}"))
@@ -234,7 +266,8 @@ def table(folder, benches, conditions):
     lines.append("")
     for (bench, condition), (_, _, notes) in results.items():
         lines += [f"{bench} at {condition}: {note}" for note in notes]
-    lines.append("(+x) against the locked corner, ! a failure, * a design point missed")
+    lines.append("(+x) against the locked corner, (?) with none to set against, "
+                 "! a failure, * a design point missed")
     failed = any(verdict in ("FAIL", "STOP") for _, verdict, _ in results.values())
     return "\n".join(lines), failed
 
@@ -255,12 +288,18 @@ def main():
     parser.add_argument("--table", metavar="FOLDER",
                         help="print the saved BENCH.CONDITION.out runs of FOLDER as one table")
     parser.add_argument("--conditions", nargs="+", help="columns of --table")
+    parser.add_argument("--benches", nargs="+",
+                        help="rows of --table, by default every bench of benches/ in TABLE")
     args = parser.parse_args()
 
     if args.table:
         if not args.conditions:
             parser.error("--table needs --conditions")
-        text, failed = table(args.table, list(TABLE), args.conditions)
+        benches = args.benches or [bench for bench in TABLE if bench not in COMMAND_BENCHES]
+        unknown = [bench for bench in benches if bench not in TABLE]
+        if unknown:
+            parser.error(f"no table rows for {', '.join(unknown)}")
+        text, failed = table(args.table, benches, args.conditions)
         print(text)
         return 1 if failed else 0
     if not args.bench:
