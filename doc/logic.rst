@@ -60,8 +60,8 @@ A point's command reaches the engine a cycle after the unit issues it, and the p
 registers each pin's applied flag and live mode, so the live codes change two cycles
 after the engine decides to apply them. A word of ``rx_dec`` counts only when the
 point's codes were live and settled over the words that its instants and the strobe
-path's flight reach (three words, five for PRBS, whose check spans two words of
-history). A VREF move waits the DAC settling first: SETTLE words (16) for a full-scale
+path's flight reach (four words, which covers slicer clocks up to 1.6 ns behind their
+UI, and six for PRBS, whose check spans two words of history). A VREF move waits the DAC settling first: SETTLE words (16) for a full-scale
 move, a smaller share for a move of fewer codes. Besides the moves a unit declares, the
 pin bank measures every change of a live VREF code (``vref_move``, the bit length of the
 largest over both slicers of every pin), so a unit that hands the pins back to their data

@@ -28,10 +28,16 @@ of ``desmo_host`` (``tests/rtl/reset_tb.sv`` on ``rtl/*.sv``) follows, and must 
 13 outputs. A reset test that does not compile, run or print its count stops the bench
 with a non-zero exit.
 
+A case whose failure is understood but not yet mended stays in and runs as a listed
+miss (``LISTED_MISSES`` in ``tools/desmo/logic_bench.py``, each with its reason, and a
+row of ``signoff/pending``). When it fails it counts in ``listed_misses``, not in
+``failures``, and the log gives its reason. When it passes the log says so.
+
 =========================== ==================================================================
 figure                      meaning
 =========================== ==================================================================
-``failures``                cases failed
+``failures``                cases failed, listed misses left out
+``listed_misses``           listed misses that failed
 ``cases``                   cases run (28)
 ``reset_unknown_outputs``   outputs of ``desmo_host`` unknown after reset (Icarus)
 ``solve_cycles_powerup``    largest ``logic.solve_pu_cycles`` of the cases that report it

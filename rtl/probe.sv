@@ -296,9 +296,11 @@ module probe #(
     end
 
   // COUNTED WORDS
-  // A word of rx_dec counts when the point's codes were live and settled over the three
+  // A word of rx_dec counts when the point's codes were live and settled over the four
   // words that its instants and the strobe path's flight reach, and for PRBS over the two
-  // before as well, which the checker's history spans.
+  // before as well, which the checker's history spans. The slicer clocks lag their UI by up
+  // to 0.95 ns at ss with doubled wire loads, so the last instants of a word fall after the
+  // codes of the word two on have taken effect.
   logic       codes_ok, count_now;
   logic [6:0] ok_history;                              // ok_history[k]: codes_ok k + 1 cycles ago
 
@@ -309,13 +311,13 @@ module probe #(
     else ok_history <= {ok_history[5:0], codes_ok};
 
   // A VREF step alone changes neither the delay nor the pattern, so its words count once
-  // the two words their instants reach were settled.
+  // the three words their instants reach were settled.
   always_ff @(posedge clk)
     if (!rst_n) step_point <= 1'b0;
     else if (start && !busy) step_point <= step_in != 3'd0;
     else if (write_seen) step_point <= 1'b0;
 
-  assign count_now = busy && &ok_history[RETURN_WORDS - 1 -: 2] && (step_point || ok_history[RETURN_WORDS])
+  assign count_now = busy && &ok_history[RETURN_WORDS - 1 -: 3] && (step_point || ok_history[RETURN_WORDS])
                      && (kind != PRBS || &ok_history[6:5]);
 
   // PER-PIN REDUCTIONS

@@ -76,9 +76,9 @@ import sys
 case = [arg.split("=", 1)[1] for arg in sys.argv[1:] if arg.startswith("+case=")][0]
 if case == "dbi":
     sys.exit(134)
-if case == "vref_clip":
-    print("case vref_clip: training did not fail")
-    print("case.vref_clip = fail")
+if case in ("vref_clip", "table_swaps"):
+    print(f"case {{case}}: training did not fail")
+    print(f"case.{{case}} = fail")
     print("logic.cases = 1")
     print("logic.failures = 1")
     sys.exit(0)
@@ -108,6 +108,7 @@ def test_bench_counts_failed_and_crashed_cases(fake, tmp_path, capsys):
     assert code == 0
     assert figures["cases"] == 28
     assert figures["failures"] == 2
+    assert figures["listed_misses"] == 1
     assert figures["reset_unknown_outputs"] == 0
     assert figures["solve_cycles_powerup"] == 126000
     assert "solve_cycles_tracking" not in figures
@@ -124,3 +125,20 @@ def test_bench_fails_when_the_reset_test_cannot_run(fake, tmp_path, monkeypatch)
 
 def test_bench_refuses_an_unknown_case(fake, tmp_path):
     assert logic_bench.main(["--out", str(tmp_path / "run"), "--case", "no_such_case"]) != 0
+
+
+def test_a_listed_miss_that_passes_is_reported(fake, tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(logic_bench, "LISTED_MISSES", {"slots": "never fails here"})
+    code = logic_bench.main(["--out", str(tmp_path / "run"), "--case", "slots", "--case", "vref_clip"])
+    printed = capsys.readouterr()
+    figures = model.parse_figures(printed.out)
+    assert code == 0
+    assert figures["failures"] == 1 and figures["listed_misses"] == 0
+    assert "listed miss slots passed this run" in printed.err
+
+
+def test_only_listed_cases_are_misses(fake, tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(logic_bench, "LISTED_MISSES", {"vref_clip": "listed"})
+    logic_bench.main(["--out", str(tmp_path / "run"), "--case", "vref_clip", "--case", "table_swaps"])
+    figures = model.parse_figures(capsys.readouterr().out)
+    assert figures["failures"] == 1 and figures["listed_misses"] == 1
