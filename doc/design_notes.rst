@@ -49,20 +49,54 @@ Receiver
 
 * **Strobe duty under mismatch.** An LVT receiver with a single-ended output
   inverter gave 1.36 ps of duty sigma at ss, because slow internal edges made
-  the output inverter's threshold matter. SLVT devices, 4-fin input
-  inverters and a second cross pair at the output give 0.87 ps.
+  the output inverter's threshold matter. SLVT devices and 4-fin input
+  inverters with two cross pairs then gave 0.87 ps.
+* **Cross pairs weighted one pad.** With one device at a time shifted by
+  15 mV (``benches/rx_strobe_path.sp``, ss, wire 1, no other mismatch) the
+  in_t inverter moved the strobe duty by 0.46 ps a device, the in_c inverter
+  by 0.33 ps and the output stage by 0.24 ps. Both cross pairs act as
+  latches, so a_c, which drives the output stage directly, decided most of
+  every edge. They were removed. The strobe net is now driven by the 5:4
+  output stage from a_c and by a 3:3 inverter from b_c, the 4:4 mirror of
+  a_t, so each pad sets about half of every edge. Every input device then
+  gives 0.36 to 0.39 ps and the output stage 0.17 ps, and the estimate falls
+  from 0.90 to 0.81 ps of sigma. Over seeds 1 to 20
+  (``tools/strobe_duty_seeds.py``, ss) the duty error at 3 sigma fell from
+  4.02 to 3.28 ps at wire 1 and from 4.19 to 3.31 ps at wire 2. The receiver
+  lost its hysteresis (about 60 mV of differential input before, 6 mV now, in
+  a slow-ramp deck), which a strobe that toggles without pause with 15 mV/ps
+  crossings does not need, and its delay at ss fell from 14.5 to 11.9 ps.
+  Keeping the first cross pair restores 57 mV of hysteresis at an estimate
+  of 0.85 ps; that variant was not run over the 20 seeds.
+* **Differential input amplifier tried.** A self-biased complementary
+  differential amplifier with tails gated by a_t, in place of the input
+  inverters so that both pads set every edge, slowed a_c. The output
+  inverter then gave 0.41 ps a device, the estimate grew to 1.03 ps of sigma,
+  and the delay to 17.2 ps with +0.93 ps of duty at ss. Seeds 1 to 20 gave
+  3.35 ps at wire 1 and 3.40 ps at wire 2, better than its estimate only
+  because those seeds favour it. It was not kept.
+* **Pass gate from the complement tried.** Without cross pairs, a 4+4-fin
+  pass gate from a_t onto the strobe net beside a 4:3 output inverter lets
+  in_c drive the output without an extra inversion. The edges at ss slowed
+  from 10.3 and 9.7 ps to 12.1 and 11.2 ps, and the pads still weighed 0.47
+  and 0.32 ps a device. Seeds 1 to 20 gave 3.28 ps at wire 1 and 3.42 ps at
+  wire 2. It was not kept because it weakens the drive into rx_dline.
 * **Systematic strobe duty.** A 3:3 output stage loaded by the clock
-  generator gave −1.7 ps of duty at ss. A 5:4 output stage with 6:4 input
-  inverters keeps it within ±0.4 ps at every corner.
+  generator gave −1.7 ps of duty at ss. Without mismatch the strobe net's
+  duty is now +0.19, −0.03 and +0.27 ps at tt, ss and ff, and within
+  +0.05 to +0.29 ps at the four crossed corners
+  (``benches/rx_strobe_path.sp``). The mirror's 4:4 ratio centres it at ss.
 * **Clock generator did not flip at ss.** A 2-fin cross pair against a 2-fin
   pass gate held its state. The cross pair is 1 fin, weaker than the pass
   gate.
-* **Duty floor.** Four input devices at 15 mV each with a 35 ps pad edge at ss
-  set about 0.8 ps of duty sigma whatever the sizing, because every instance
-  draws 15 mV regardless of its fin count. Splitting devices into parallel
-  instances would only exploit that model, so it was not done. The 20-seed
-  run gives 4.0 ps at 3 sigma at ss for the strobe receiver, against the
-  plan's 3 ps (2.7 ps at tt); the sensitivity estimate is 2.7 ps.
+* **Duty floor.** Four input devices at 15 mV each, with a 35 ps pad edge at
+  ss, set about 0.7 ps of duty sigma even when each pad sets exactly half of
+  every edge, and the output stage and the b_c path add about 0.3 ps. Every
+  instance draws 15 mV regardless of its fin count, so splitting devices into
+  parallel instances would only exploit that model, and it was not done.
+  Seeds 1 to 20 draw about 20% above the 0.81 ps estimate, with a mean of
+  −0.27 ps from mismatch alone, so the 20-seed figure stays at 3.3 ps against
+  the plan's 3 ps after three attempts (``strobe_duty_ss``).
 * **Slicer repeated its last decision.** A NAND latch on the StrongARM
   outputs loaded them according to the stored state, so at ±5 mV it kept the
   previous decision. A set/clear latch whose loads do not depend on the state

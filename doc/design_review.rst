@@ -50,8 +50,10 @@ First review
      - high
      - Unit loads spread evenly so one step is one unit; codes change only
        while decisions are discarded.
-     - rx_dline structure; a bench stepping the code with the strobe running
-       is pending (``review_r4``)
+     - ``benches/rx_dline_live.sp`` (``delay_live`` at ss with both wire
+       loads: rows ``dline_live_pulse`` and ``dline_live_dropped``); its edge
+       error of up to 38 ps against one step stays open
+       (``dline_step_inflight``)
    * - R5
      - No idle-slot rule and no DAC settling in the model; VREF restored one
        word early was 146 mV off.
@@ -303,8 +305,9 @@ Review of the revised plan
      - low
      - The rows held at wire 2 in CI are stated, and a make target records
        every other margin at wire 2.
-     - datasheet wire-2 table at ss; the make target over tt, ss and ff is
-       not built (pending ``review_e4``)
+     - ``make wire2`` (lane, slicer offsets and every block bench at tt, ss
+       and ff with both wire loads), recorded in the datasheet's wire-2 table;
+       the model bench at ss with wire 2 in CI (``wire2_model_*`` rows)
    * - E5
      - The voltage budget's lines summed to 309 mV, not 316 mV.
      - low
