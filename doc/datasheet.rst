@@ -22,7 +22,7 @@ dq_rx, dqs_t_rx, dqs_c_rx           in        receiver pads (200 fF each)
 dl0..dl6                            in        strobe delay code
 ve0..ve6, vo0..vo6                  in        VREF codes of the even and odd slicers
 q_e, qb_e, q_o, qb_o                out       slicer decisions, held until the next clock edge
-vdd_tx, vdd_rx, vss                 supply    transmitter and receiver supplies, ground
+vdd_tx, vdd_rx, vss                 supply    transmitter and receiver supplies (500 pF and 100 pF on-die decap), ground
 =================================== ========= =====================================================
 
 Operating conditions
@@ -61,7 +61,7 @@ clock buffer skew (ps)               0.31    0.39    0.26     0.29       0.31   
 driver impedance, lowest (Ω)         55.9    35.5    54.2     37.4       41.9       49.8
 driver impedance, highest (Ω)        58.4    36.4    55.9     38.4       46.1       50.3
 driver level error, worst code (mV)  6.7     3.8     4.2      2.8        12.2       2.0
-strobe receiver duty (ps)            −0.80   −0.39   −0.62    −0.52      −0.60      −0.46      ±3
+strobe receiver duty (ps)            −0.62   −0.25   −0.53    −0.35      −0.42      −0.31      ±3
 clock generator skew, largest (ps)   0.49    0.11    0.47     0.11       0.13       0.13       2
 delay line, largest step (ps)        5.67    2.95    4.34     3.44       4.61       3.16       8 at ss
 delay line, range (ps)               464     291     428      342        431        309        140 at ff
@@ -82,7 +82,10 @@ slowest at ss and cold (44.2 ps, against 40.9 ps hot), so ss is not the slicer's
 worst temperature, but it keeps 16 ps of its 60 ps design point. With
 passives low the driver's impedance follows the resistors (41.9 to 46.1 Ω at
 ss), and its worst level error grows to 12.2 mV. The lane was not run at the
-crossings.
+crossings. The delay-line rows are from the line of 16 taps and were not run
+again on the line of 32 taps. The strobe receiver row is from the receiver
+without cross pairs (``benches/rx_strobe.sp``, seed 1, run by
+``tools/run_bench.py`` at the same conditions, not by ``make crossed``).
 
 Lane
 ----
@@ -115,21 +118,68 @@ loads it is 1 1 0 0 7 7 6 6 (entries for histories 000 to 111, then their
 complements): one code off a repeated bit, full drive on the first bit after
 a transition.
 
+Supply network
+--------------
+
+The lane deck feeds each supply from its bench source through 0.1 Ω and
+100 pH of package, and the slice holds 500 pF of on-die decap on vdd_tx and
+100 pF on vdd_rx, both scaled by cpass. Energy is taken at the bench
+sources. Droop is the worst dip below the bench supply, and strobe-path
+jitter the spread of each slicer clock's edges about its characterised
+curve, worst of the two slicers, both over the 127 compared UIs. The
+figures are from the schematic, seed 1, wire 1, each run with its own
+characterisation and the logic's codes (``tools/corner.py lane --corner ss``
+with and without ``--supply ideal``, and ``--corner tt``), on the delay line
+of 32 taps and the strobe receiver with cross pairs.
+
+============================================ ========== ============== ==========
+figure                                       ss network ss ideal       tt network
+============================================ ========== ============== ==========
+PRBS7 errors in 127 compared bits            0          0              0
+eye height at the slicer input (mV)          294.3      294.6          455.5
+eye width at the slicer input (UI)           0.874      0.876          0.910
+energy at the bench sources (pJ/bit)         0.655      0.654          0.769
+droop at vdd_tx (mV)                         1.64       0              1.83
+droop at vdd_rx (mV)                         0.08       0              0.11
+strobe-path jitter, peak-to-peak (ps)        3.60       3.63           2.63
+strobe-path jitter, rms (ps)                 0.90       0.91           0.68
+model eye height against the lane (%)        0.26       0.35           0.12
+============================================ ========== ============== ==========
+
+The codes were delay 73, VREF 63 and 70 at ss, and 68, 66 and 66 at tt. The
+network moves the eye and the strobe-path jitter by 1% or less at ss.
+
 Blocks
 ------
 
-From the block benches (``make benches``, seed 1 on the seeded ones).
+From the block benches at wire 1 in one ``make wire2`` run (seed 1 on the
+seeded ones, transistor schematic), on the delay line of 32 taps and the
+strobe receiver without cross pairs.
 
 =========================================== ========= ========= ========= ====================
 figure                                      tt        ss        ff        design point
 =========================================== ========= ========= ========= ====================
-delay line, largest step (ps)               3.52      5.67      2.95      at most 8 at ss
-delay line, range (ps)                      354       464       291       at least 140 at ff
+delay line, largest step (ps)               3.58      5.05      3.09      at most 8 at ss
+delay line, smallest step (ps)              1.52      1.97      1.16      monotonic
+delay line, range (ps)                      334       444       274       at least 140 at ff
+delay line, code 0 (ps)                     128       171       102
+code stepped live, narrowest clock (ps)     91.0      83.8      97.8      at least 60
+code stepped live, worst edge error (ps)    30.7      38.0      26.8      one step (open)
+strobe receiver delay (ps)                  8.7       11.9      6.8
 slicer decision, 5 mV, 0.1 to 0.9 vdd (ps)  31.0      40.9      23.4      60
-VREF DAC settling to 1 mV, full step (ns)   9.4       12.5      7.6       16
-driver impedance over the codes (Ω)         45.1–46.1 55.9–58.4 35.5–36.4 45 at tt
-driver level error, worst code (mV)         2.6       6.7       3.8
+VREF DAC settling to 1 mV, full step (ns)   9.2       12.5      6.6       16
+driver impedance over the codes (Ω)         45.1–46.3 56.0–58.7 35.6–36.5 45 at tt
+driver level error, worst code (mV)         3.0       7.2       3.6
+slicer offset after VREF training, 20 seeds 4.08      5.47      4.94      at most 10
+(mV)
 =========================================== ========= ========= ========= ====================
+
+The live-step figures are from ``benches/rx_dline_live.sp``, which steps the
+code across 31 to 32, 63 to 64 and 95 to 96 and back with the strobe running
+into both slicers. No strobe pulse was lost at any corner. An edge in flight
+at a step errs by far more than one step, because load capacitors switched
+in still hold the tap's level from when they were switched out. Decisions
+are discarded while a code changes, and the rows hold what can outlast it.
 
 Strobe path over 20 seeds
 -------------------------
@@ -143,18 +193,23 @@ split is given as 3 sigma about its mean over the seeds, the duty error as
 =============================================== ========= =========
 figure at ss, 20 seeds                          wire 1    wire 2
 =============================================== ========= =========
-ck_e to ck_o split, code 16 (ps)                10.4      12.1
-ck_e to ck_o split, code 64 (ps)                20.0      25.1
-ck_e to ck_o split, code 112 (ps)               36.3      strobe lost on 4 seeds
-strobe receiver duty error (ps)                 4.02      4.19
+ck_e to ck_o split, code 16 (ps)                9.8       11.7
+ck_e to ck_o split, code 64 (ps)                17.3      20.7
+ck_e to ck_o split, code 112 (ps)               24.0      30.2
+strobe receiver duty error (ps)                 3.28      3.31
 =============================================== ========= =========
 
-The split grows with the code because each tap's rise and fall delays
-drift apart under mismatch. At the middle code it is 20 ps against the
-plan's 16 ps (eight seeds), and one delay code serves both slicers, so the
-margin scan centres on the better worse-of-two. The model's pins carry their
-own seeds' clock offsets at codes 16, 64 and 112. The duty error misses its
-3 ps design point (``strobe_duty_ss`` in ``signoff/pending``).
+Figures from ``tools/strobe_duty_seeds.py`` at ss with each wire load (what
+``make strobe-seeds`` runs), on the delay line of 32 taps and the strobe
+receiver without cross pairs. With the line of 16 taps the split was 10.4,
+20.0 and 36.3 ps at wire 1, and at wire 2 code 112 lost the strobe on 4
+seeds. No seed loses it now. The split grows with the code because each
+tap's rise and fall delays drift apart under mismatch. At the middle code it
+is 17.3 ps against the plan's 16 ps (eight seeds), and one delay code serves
+both slicers, so the margin scan centres on the better worse-of-two. The
+model's pins carry their own seeds' clock offsets at codes 16, 64 and 112.
+The duty error misses its 3 ps design point after three attempts
+(``strobe_duty_ss`` in ``signoff/pending``).
 
 Doubled wire loads
 ------------------

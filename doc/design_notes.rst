@@ -501,6 +501,42 @@ Characterisation
 Lane bench
 ----------
 
+* **Ideal supplies under the lane.** The lane deck fed vdd_tx and vdd_rx
+  straight from ideal sources, so the driver's current swings could not
+  reach the strobe path, which moves 0.47 ps/mV. Each bench source now
+  reaches its slice pin through 0.1 Ω and 100 pH, a slice's share of the
+  microbumps and of the interposer and package planes, the same at every
+  corner. The slice holds 500 pF of decap on vdd_tx and 100 pF on vdd_rx,
+  scaled by cpass. Energy is still taken at the bench sources, so the
+  package's loss counts. ``tools/corner.py lane --supply ideal`` runs the
+  same lane on ideal sources for comparison.
+* **Decap against the package's resonance.** With two-level drive the
+  transmitter draws 1.6 to 28.6 mA at tt and up to 39 mA at ff. With 100 pF
+  on vdd_tx (120 pF at ss) the resonance sat at 1.45 GHz with Q 9, and a lane
+  transient at ss (codes 51, 66, 66, seed 1) drooped 7.4 mV. 300 pF gave
+  1.75 mV at ss, but 3.59 mV at tt and 4.8 mV at ff (codes 64, 64, 64). A
+  linear estimate, each corner's load current through the package and the
+  decap, came within 5% of those transients. On it 500 pF keeps the droop
+  within 0.5% of vdd at every corner: 1.64 and 1.83 mV in the ss and tt
+  lanes, and about 3.4 mV at ff, which was not run with it outside CI. The
+  receiver draws 0.33 mA, and 100 pF leaves 0.08 to 0.11 mV on vdd_rx.
+* **Operating point with the package.** At tt on the delay line of 32 taps
+  (codes 68, 66, 66) source stepping left the line's floating capacitor
+  nodes singular, as it does with ideal supplies, where optran then finds
+  the point. With the package's inductors in series optran stopped at its
+  first step ("timestep too small", node vdd_tx_bump). The lane deck now
+  carries rshunt = 1e12, as the offset decks do, and optran finds the point.
+  The ss figures did not change in the fourth digit.
+* **Start-up ring.** The package starts at the operating point's current
+  and rings when the clocks start: 3.1 mV at vdd_tx at ss and 3.6 mV at tt,
+  0.7 ns after the first clock edge, decaying with 2L/R = 2 ns. Droop and
+  jitter are read over the compared window only, which starts 5.3 ns in.
+* **Strobe-path jitter.** The lane prints the spread of each slicer clock's
+  edges about its characterised curve over the compared window,
+  peak-to-peak and rms about the clock's own mean, the worst of the two
+  slicers. At ss it is 3.60 and 0.90 ps with the network and 3.63 and
+  0.91 ps on ideal supplies. The network adds nothing there that the lane
+  resolves, so the spread comes from elsewhere.
 * **Strobe coupling in the pulse responses.** dq sits beside dqs_t, and the
   running strobe puts a steady ±22 mV pattern on the idle line at tt, which
   the first pulse extraction took as part of every cursor. The bench now

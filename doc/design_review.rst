@@ -253,7 +253,11 @@ Review of the first lane
      - medium
      - Package R and L and on-die decoupling for each supply in the lane
        decks.
-     - not built (pending ``review_d7``)
+     - every lane bench at every corner runs on the network (0.1 Ω and
+       100 pH a supply, 500 pF and 100 pF on die);
+       ``tests/test_lane_netlist.py`` finds a supply that bypasses its R and L
+       or a slice supply without a decap; datasheet lines with and without
+       the network at ss
    * - D8
      - Near and far crossings were paired by index, so the neighbours
        launched one UI off the grid at ss.

@@ -150,6 +150,67 @@ def test_compare_counts_compared_errors_and_undecided_bits():
     assert lane.compare_record(record)["errors"] == 2
 
 
+def test_compare_keeps_each_slicers_distances_over_the_compared_window():
+    record = synthetic()
+    k = int(record["latency"][0]) - 8 * lane.D_BENCH
+    first, _ = lane.compared_window()
+    before = lane.compare_record(record)["window_residuals"]
+    assert before["e"].size + before["o"].size == lane.COMPARED
+    moved = {}
+    for ui, shift in ((first + 10, 5.0), (first - 3, 7.0)):     # a compared UI, then a preamble UI
+        m = ui + k
+        side = "e" if m % 2 == 0 else "o"
+        index = np.flatnonzero(np.rint((record[f"edges_{side}"] - np.interp(
+            70, params.CLOCK_CODES, record[f"clock_{side}"])) / 125) == m)[0]
+        record[f"edges_{side}"][index] += shift
+        moved[ui] = side
+    after = lane.compare_record(record)["window_residuals"]
+    side = moved[first + 10]
+    change = 1e12 * (after[side] - before[side])
+    assert np.count_nonzero(np.abs(change) > 1e-6) == 1 and change.max() == pytest.approx(5.0)
+    other = "o" if side == "e" else "e"
+    assert np.array_equal(after[other], before[other])
+
+
+def test_lane_figures_energy_at_the_bench_and_droop_at_the_pins():
+    vdd = 0.7
+    bits = measure.prbs7(count=lane.COMPARED)
+    instants = 2e-9 + np.arange(bits.size) * UI
+    t = np.arange(0, ch.START + instants[-1] + 1e-9, 0.5e-12)
+    grid = t - ch.START - 2e-9 + UI / 2
+    index = np.clip(np.floor(grid / UI).astype(int), 0, bits.size - 1)
+    data = {"v(dq_rx)": 0.1 + 0.5 * bits[index], "i(vtx)": np.full(t.shape, -10e-3),
+            "i(vrx)": np.full(t.shape, -1e-3), "v(vdd_tx)": np.full(t.shape, vdd - 0.004),
+            "v(vdd_rx)": np.full(t.shape, vdd - 0.002)}
+    middle = ch.START + instants[60]
+    data["v(vdd_tx)"][(t > middle) & (t < middle + 50e-12)] -= 0.012
+    data["v(vdd_tx)"][t < ch.START + instants[0] - UI] -= 0.030     # before the window
+    residuals = {"e": 1e-12 * np.array([1.0, -1.0, 1.0]), "o": 1e-12 * np.array([2.0, 0.0, 2.0, 0.0])}
+    result = {"instants": instants, "window_bits": bits, "errors": 0, "bits": lane.COMPARED,
+              "window_residuals": residuals}
+    figures = lane.lane_figures(t, data, vdd, result)
+    assert figures["energy_pj_per_bit"] == pytest.approx(vdd * 11e-3 * UI * 1e12, rel=1e-6)
+    assert figures["supply_droop_tx_mv"] == pytest.approx(16.0, abs=1e-6)
+    assert figures["supply_droop_rx_mv"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["strobe_jitter_pp_ps"] == pytest.approx(2.0)
+    assert figures["strobe_jitter_rms_ps"] == pytest.approx(1.0)
+    assert figures["eye_height_mv"] == pytest.approx(500.0, abs=1e-6)
+
+
+def test_lane_deck_supplies(tmp_path):
+    point = ch.points_of(ch.local_setup("tt", None, tmp_path), 1)[0]
+    table = np.where(np.arange(16) & 4, 7, 0)
+    training = {"delay": 64, "vref_e": 64, "vref_o": 64}
+    network = lane.lane_job(point, table, training, 80e-12, lane.lane_bits()).text.splitlines()
+    assert "vtx vdd_tx_bench 0 0.7" in network and "vtx vdd_tx 0 0.7" not in network
+    assert f"lpkg_rx vdd_rx_bump vdd_rx {ch.PACKAGE_HENRIES:.4e}" in network
+    ideal = lane.lane_job(point, table, training, 80e-12, lane.lane_bits(), "ideal").text.splitlines()
+    assert "vtx vdd_tx 0 0.7" in ideal and "vrx vdd_rx 0 0.7" in ideal
+    assert not any(line.startswith(("rpkg", "lpkg")) for line in ideal)
+    with pytest.raises(ValueError):
+        lane.lane_job(point, table, training, 80e-12, lane.lane_bits(), "nopackage")
+
+
 def test_d6_swapped_slicers_fail():
     with pytest.raises(measure.MeasureError):
         lane.compare_record(synthetic(), swap=True)

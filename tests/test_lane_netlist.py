@@ -5,26 +5,91 @@ import numpy as np
 from desmo import characterise, lane, mismatch
 
 IP_ELEMENTS = "nrcx"              # transistors, passives, instances
-BENCH_ELEMENTS = "vrcx"
-SUPPLIES = {"vtx", "vrx"}
+BENCH_ELEMENTS = "vrclx"
+SUPPLIES = {"vtx": "vdd_tx", "vrx": "vdd_rx"}     # bench source and the slice port it feeds
 
 
-def lane_text(tmp_path):
-    point = characterise.points_of(characterise.local_setup("tt", None, tmp_path), 1)[0]
+def lane_text(tmp_path, supply="network", edit=None):
+    setup = characterise.local_setup("tt", None, tmp_path)
+    if edit:
+        setup.levels = edit(setup.levels)
+    point = characterise.points_of(setup, 1)[0]
     table = np.array([7 if (index >> 2) & 1 else 0 for index in range(16)])
     training = {"delay": 64, "vref_e": 64, "vref_o": 64}
-    return lane.lane_job(point, table, training, 80e-12, lane.lane_bits()).text
+    return lane.lane_job(point, table, training, 80e-12, lane.lane_bits(), supply).text
+
+
+def ports(subckts, name):
+    return [word.lower() for word in mismatch._code(subckts[name][0]).split()[2:] if "=" not in word]
+
+
+def nodes(line):
+    words = mismatch._code(line).split()
+    return [word.lower() for word in words[1:mismatch._child(line)[1]]]
+
+
+def has_decap(subckts, name, supply, ground):
+    """A capacitor scaled by cpass from supply to ground in name or below it."""
+    for line in subckts[name][1:-1]:
+        words = mismatch._code(line).split()
+        if not words:
+            continue
+        if words[0][0].lower() == "c" and len(words) > 3 and "cpass" in words[3] \
+                and {word.lower() for word in words[1:3]} == {supply, ground}:
+            return True
+        if words[0][0].lower() == "x":
+            child = mismatch._child(line)[0]
+            mapping = dict(zip(nodes(line), ports(subckts, child)))
+            if supply in mapping and ground in mapping \
+                    and has_decap(subckts, child, mapping[supply], mapping[ground]):
+                return True
+    return False
+
+
+def touches(words, node):
+    return node in (word.lower() for word in (words[1:-1] if words[0][0].lower() == "x" else words[1:3]))
+
+
+def supply_faults(subckts, slice_line, elements):
+    """A bench supply that reaches its slice pin other than through one R and then one L, or a
+    slice supply without a decap."""
+    found = []
+    slice_name = mismatch._child(slice_line)[0]
+    pins = dict(zip(ports(subckts, slice_name), nodes(slice_line)))
+    for source, port in SUPPLIES.items():
+        pin = pins[port]
+        path = [words for words in elements if words[0].lower() == source]
+        if len(path) != 1:
+            found.append(f"top: no single bench source {source}")
+            continue
+        node = path[0][1].lower() if path[0][2] == "0" else path[0][2].lower()
+        for kind in "rl":
+            users = [words for words in elements if words is not path[-1] and touches(words, node)]
+            if len(users) != 1 or users[0][0][0].lower() != kind:
+                found.append(f"top: {source} reaches {node} without a series {kind.upper()}")
+                break
+            path.append(users[0])
+            node = next(word.lower() for word in users[0][1:3] if word.lower() != node)
+        else:
+            others = [words[0] for words in elements if touches(words, pin)
+                      and words is not path[-1] and words[0].lower() != slice_line.split()[0].lower()]
+            if node != pin or others:
+                found.append(f"top: {source} reaches {port} other than through its package")
+        if not has_decap(subckts, slice_name, port, "vss"):
+            found.append(f"{slice_name}: no decap from {port} to vss")
+    return found
 
 
 def faults(text):
     """Every ideal element inside the IP and every bench source without a source impedance."""
     subckts, top = mismatch._parse(text)
     found = []
-    ip, queue = set(), ["desmo_slice"]
+    ip, queue, slice_line = set(), ["desmo_slice"], None
     for line in top:
         words = mismatch._code(line).split()
         if words and words[0].lower().startswith("x") and "desmo_slice" in mismatch._child(line)[0]:
             queue = [mismatch._child(line)[0]]
+            slice_line = mismatch._code(line)
     while queue:
         name = queue.pop()
         if name in ip:
@@ -52,7 +117,9 @@ def faults(text):
             users = [other for other in elements if other is not words and node in other[1:-1]]
             if len(users) != 1 or users[0][0][0].lower() != "r":
                 found.append(f"top: {words[0]} drives {node} without a source resistor")
-    return found
+    if slice_line is None:
+        return found + ["top: no desmo_slice"]
+    return found + supply_faults(subckts, slice_line, elements)
 
 
 def test_lane_has_no_ideal_element_in_or_between_blocks(tmp_path):
@@ -70,4 +137,33 @@ def test_check_sees_a_planted_amplifier_and_a_bare_source(tmp_path):
 def test_lane_skips_gmin_stepping_only(tmp_path):
     text = lane_text(tmp_path)
     assert [line for line in text.splitlines() if line.startswith("optran")] == ["optran 1 0 1 10p 20n 0"]
-    assert "\n.options klu\n" in text
+    assert "\n.options klu rshunt=1e12\n" in text
+
+
+def without_decap(levels, block):
+    out, count = re.subn(rf"(^\.subckt {block} .*?)^cdecap vdd vss [^\n]*\n", r"\1", levels, count=1,
+                         flags=re.M | re.S)
+    assert count == 1
+    return out
+
+
+def test_check_sees_a_missing_package_element_or_decap(tmp_path):
+    text = lane_text(tmp_path)
+    no_inductor = re.sub(r"^lpkg_tx vdd_tx_bump vdd_tx \S+$", "rshort vdd_tx_bump vdd_tx 1m", text,
+                         count=1, flags=re.M)
+    assert any("vtx reaches" in fault and "series L" in fault for fault in faults(no_inductor))
+    no_resistor = re.sub(r"^rpkg_rx vdd_rx_bench vdd_rx_bump \S+$", "lshort vdd_rx_bench vdd_rx_bump 1p",
+                         text, count=1, flags=re.M)
+    assert any("vrx reaches" in fault and "series R" in fault for fault in faults(no_resistor))
+    bypass = text.replace("\nvtx vdd_tx_bench", "\ncbypass vdd_tx 0 1n\nvtx vdd_tx_bench")
+    assert any("other than through its package" in fault for fault in faults(bypass))
+    for block, port in (("desmo_tx", "vdd_tx"), ("desmo_rx", "vdd_rx")):
+        found = faults(lane_text(tmp_path, edit=lambda levels, block=block: without_decap(levels, block)))
+        assert [fault for fault in found if "no decap" in fault] == \
+            [f"desmo_slice__xslice: no decap from {port} to vss"]
+
+
+def test_ideal_supplies_are_found_bare(tmp_path):
+    found = faults(lane_text(tmp_path, "ideal"))
+    assert any("vtx reaches vdd_tx without a series R" in fault for fault in found)
+    assert any("vrx reaches vdd_rx without a series R" in fault for fault in found)

@@ -125,3 +125,48 @@ def test_energy_window_and_input_checks():
         measure.energy_per_bit(t, [bad], 0, 1e-9, 8)
     with pytest.raises(measure.MeasureError):
         measure.energy_per_bit(t, [(supply[0][:5], supply[1])], 0, 1e-9, 8)
+
+
+# SUPPLY AND STROBE PATH
+def test_supply_droop_worst_dip_in_the_window_both_orders():
+    t = np.linspace(0, 10e-9, 10001)
+    for first, second in ((0.005, 0.008), (0.008, 0.005)):
+        v = np.full(t.shape, 0.699)
+        v[(t > 3e-9) & (t < 3.2e-9)] -= first
+        v[(t > 6e-9) & (t < 6.2e-9)] -= second
+        v[t < 1e-9] -= 0.050                         # start-up dip outside the window
+        assert measure.supply_droop(t, v, 0.7, 2e-9, 9e-9) == pytest.approx(0.009, abs=1e-9)
+    assert measure.supply_droop(t, np.full(t.shape, 0.7), 0.7, 2e-9, 9e-9) == 0.0
+
+
+def test_supply_droop_input_checks():
+    t = np.linspace(0, 1e-9, 11)
+    v = np.full(t.shape, 0.7)
+    with pytest.raises(measure.MeasureError):
+        measure.supply_droop(t, v, 0.7, 0, 2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.supply_droop(t, v, float("nan"), 0, 1e-9)
+    bad = v.copy()
+    bad[3] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.supply_droop(t, bad, 0.7, 0, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.supply_droop(t, v[:5], 0.7, 0, 1e-9)
+
+
+def test_edge_spread_worst_clock_both_orders():
+    narrow = 1e-12 * np.array([1.0, -1.0, 1.0, -1.0])          # 2 ps pp, 1 ps rms
+    wide = 5e-12 + 1e-12 * np.array([0.0, 3.0, 0.0, 3.0])     # 3 ps pp, 1.5 ps rms, offset kept out
+    assert measure.edge_spread({"e": narrow, "o": wide}) == pytest.approx((3e-12, 1.5e-12))
+    assert measure.edge_spread({"e": wide, "o": narrow}) == pytest.approx((3e-12, 1.5e-12))
+    steady = np.full(8, 4e-12)
+    assert measure.edge_spread({"e": steady}) == pytest.approx((0.0, 0.0))
+
+
+def test_edge_spread_input_checks():
+    with pytest.raises(measure.MeasureError):
+        measure.edge_spread({})
+    with pytest.raises(measure.MeasureError):
+        measure.edge_spread({"e": np.array([1e-12]), "o": np.zeros(4)})
+    with pytest.raises(measure.MeasureError):
+        measure.edge_spread({"e": np.array([1e-12, np.nan, 0.0])})

@@ -27,7 +27,7 @@ def log(text):
 
 def lane_bench(args):
     setup = setup_of(args, Path(args.out) / args.corner if args.corner else None)
-    figures = lane.run(setup, lane.command_line(), log=log, standin=args.standin)
+    figures = lane.run(setup, lane.command_line(), log=log, standin=args.standin, supply=args.supply)
     spice.print_figures(figures)
 
 
@@ -65,6 +65,8 @@ def main():
     bench.add_argument("--out", default="build/characterisation/lane")
     bench.add_argument("--standin", action="store_true",
                        help="pick the codes with the reference solver, not the logic on the model")
+    bench.add_argument("--supply", choices=lane.SUPPLY_MODELS, default="network",
+                       help="lane deck supplies: package R and L to the slice, or ideal sources on its pins")
     char = sub.add_parser("characterise", help="write the model's parameter file at a corner")
     char.add_argument("--corner", required=True, choices=sorted(params.CORNERS))
     char.add_argument("--points", type=int, choices=(1, 3), default=3)

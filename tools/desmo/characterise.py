@@ -28,6 +28,11 @@ START = 200e-12                  # first ck0 rising edge, grid time 0
 WORD_CHANGE = 0.5 * WORD         # words change at ck180 rising
 STEP = 0.25e-12
 MAX_STEP = 2e-12
+# Package of each supply as one slice sees it: its share of the microbumps
+# (about 10 pH, 20 mohm) and of the interposer and package planes up to the
+# board's decoupling (about 90 pH, 80 mohm). Bench values, the same at every corner.
+PACKAGE_OHMS = 0.1
+PACKAGE_HENRIES = 100e-12
 # KLU fails the lane's operating point at some VREF codes (tt, 66 and 65), and
 # gmin and source stepping fail too; a 20 ns transient with 10 ps steps finds it
 OPTRAN = "1 1 1 10p 20n 0"
@@ -207,8 +212,17 @@ def clock_source(name, node, delay, vdd, resistance=50, edge=20e-12):
             f"r{name} {name}_s {node} {resistance}\n")
 
 
-def supplies(vdd, receive=True):
-    return f"vtx vdd_tx 0 {vdd}\n" + (f"vrx vdd_rx 0 {vdd}\n" if receive else "")
+def supplies(vdd, receive=True, package=False):
+    """Bench sources vtx and vrx, each on its slice pin or through the package to it."""
+    text = ""
+    for name, net in (("tx", "vdd_tx"), ("rx", "vdd_rx"))[:2 if receive else 1]:
+        if not package:
+            text += f"v{name} {net} 0 {vdd}\n"
+            continue
+        text += (f"v{name} {net}_bench 0 {vdd}\n"
+                 f"rpkg_{name} {net}_bench {net}_bump {PACKAGE_OHMS}\n"
+                 f"lpkg_{name} {net}_bump {net} {PACKAGE_HENRIES:.4e}\n")
+    return text
 
 
 def clock_sources(vdd):

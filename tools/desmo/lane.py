@@ -24,6 +24,11 @@ EDGE_TOLERANCE = UI / 4          # a lane clock edge this far from its curve fai
 LANE_PROBES = ("v(dq_rx)", "v(xslice.xrx.ck_e)", "v(xslice.xrx.ck_o)",
                "v(q_e)", "v(qb_e)", "v(q_o)", "v(qb_o)", "i(vtx)", "i(vrx)",
                "v(vdd_tx)", "v(vdd_rx)")
+SUPPLY_MODELS = ("network", "ideal")  # bench supply: package R and L to the slice, or the source on its pins
+# At tt on the delay line of 32 taps (codes 68, 66, 66) the line's floating capacitor nodes
+# left the operating point singular, and with the package's L in series the transient op
+# failed too. 1 Tohm from every node to ground, as in the offset decks, lets it finish.
+LANE_OPTIONS = "rshunt=1e12"
 
 
 # TABLE AND CODES
@@ -220,19 +225,21 @@ def slice_and_channel():
             + ch.channel() + "cq_e q_e 0 1f\ncqb_e qb_e 0 1f\ncq_o q_o 0 1f\ncqb_o qb_o 0 1f\n")
 
 
-def lane_job(point, table, training, launch, bits):
+def lane_job(point, table, training, launch, bits, supply="network"):
+    if supply not in SUPPLY_MODELS:
+        raise ValueError(f"supply is one of {', '.join(SUPPLY_MODELS)}")
     vdd = point.vdd
     codes = table_codes(table, bits)
     neighbours = neighbour_bits(len(bits))
-    body = (ch.supplies(vdd) + ch.clock_sources(vdd) + ch.word_sources(codes, vdd)
+    body = (ch.supplies(vdd, package=supply == "network") + ch.clock_sources(vdd) + ch.word_sources(codes, vdd)
             + slice_and_channel()
             + ch.neighbour_sources(neighbours[0], neighbours[1], START + launch, vdd)
             + ch.code_sources("dl", training["delay"], vdd)
             + ch.code_sources("ve", training["vref_e"], vdd)
             + ch.code_sources("vo", training["vref_o"], vdd))
     tstop = START + WORD * (len(codes) / 4 + 2)
-    return ch.Job(point, "lane", point.deck("lane", body, ch.transient(tstop), LANE_PROBES, gmin=False),
-                  LANE_PROBES, tstop)
+    deck = point.deck("lane", body, ch.transient(tstop), LANE_PROBES, gmin=False, options=LANE_OPTIONS)
+    return ch.Job(point, "lane", deck, LANE_PROBES, tstop)
 
 
 # DECISIONS AND COMPARE
@@ -261,8 +268,8 @@ def compare(edges, decisions, curves, code, latency, bits, lead=LEAD_UI, preambl
 
     edges and decisions: per slicer ("e", "o"), edges in grid seconds. An
     undecided bit counts as an error. Returns the error counts, the instants
-    and bits of the compared UIs, and each slicer's worst distance from its
-    clock curve.
+    and bits of the compared UIs, each slicer's worst distance from its
+    clock curve, and each slicer's distances over the compared UIs.
     """
     bits = np.asarray(bits)
     by_ui, residuals = {}, {}
@@ -273,7 +280,7 @@ def compare(edges, decisions, curves, code, latency, bits, lead=LEAD_UI, preambl
             n = edge + 8 * D_BENCH - latency
             if n in by_ui:
                 raise measure.MeasureError(f"two clock edges map to UI {n}")
-            by_ui[n] = (edges[side][index], decisions[side][index], side)
+            by_ui[n] = (edges[side][index], decisions[side][index], side, residual[index])
     wanted = range(lead, lead + preamble + compared)
     missing = [n for n in wanted if n not in by_ui]
     if missing or lead + preamble + compared > bits.size:
@@ -283,7 +290,9 @@ def compare(edges, decisions, curves, code, latency, bits, lead=LEAD_UI, preambl
     errors = sum(by_ui[n][1] != bits[n] for n in window)
     result = {"errors": int(errors), "bits": compared, "preamble_errors": int(preamble_errors),
               "instants": np.array([by_ui[n][0] for n in window]), "window_bits": bits[list(window)],
-              "residual_e": residuals["e"], "residual_o": residuals["o"]}
+              "residual_e": residuals["e"], "residual_o": residuals["o"],
+              "window_residuals": {side: np.array([by_ui[n][3] for n in window if by_ui[n][2] == side])
+                                   for side in ("e", "o")}}
     if preamble_errors:
         raise measure.MeasureError(f"{preamble_errors} preamble errors: latency or slicer map is wrong")
     return result
@@ -302,16 +311,22 @@ def lane_decisions(t, data, vdd):
 
 
 def lane_figures(t, data, vdd, result):
+    """Eye, energy at the bench sources, droop at the slice's supply pins, strobe-path jitter."""
     instants = result["instants"] + START
     bits = result["window_bits"]
     dq = data["v(dq_rx)"]
+    start, stop = instants[0] - UI / 2, instants[-1] + UI / 2
     height = measure.eye_height(t, dq, instants, bits)
     width = measure.eye_width(t, dq, instants, bits, UI)
-    energy = measure.energy_per_bit(t, [(data["v(vdd_tx)"], data["i(vtx)"]),
-                                        (data["v(vdd_rx)"], data["i(vrx)"])],
-                                    instants[0] - UI / 2, instants[-1] + UI / 2, COMPARED)
+    bench = np.full(t.shape, vdd)
+    energy = measure.energy_per_bit(t, [(bench, data["i(vtx)"]), (bench, data["i(vrx)"])],
+                                    start, stop, COMPARED)
+    peak, rms = measure.edge_spread(result["window_residuals"])
     return {"prbs7_errors": result["errors"], "prbs7_bits": result["bits"],
-            "eye_height_mv": 1e3 * height, "eye_width_ui": width, "energy_pj_per_bit": 1e12 * energy}
+            "eye_height_mv": 1e3 * height, "eye_width_ui": width, "energy_pj_per_bit": 1e12 * energy,
+            "supply_droop_tx_mv": 1e3 * measure.supply_droop(t, data["v(vdd_tx)"], vdd, start, stop),
+            "supply_droop_rx_mv": 1e3 * measure.supply_droop(t, data["v(vdd_rx)"], vdd, start, stop),
+            "strobe_jitter_pp_ps": 1e12 * peak, "strobe_jitter_rms_ps": 1e12 * rms}
 
 
 # LANE RECORDS
@@ -355,8 +370,12 @@ def compare_record(record, swap=False, extra_latency=0):
 
 
 # FLOW
-def run(setup, command, runner=None, log=print, standin=False):
-    """Characterise one point, train, run the transistor lane, and compare with the model."""
+def run(setup, command, runner=None, log=print, standin=False, supply="network"):
+    """Characterise one point, train, run the transistor lane, and compare with the model.
+
+    supply picks the lane deck's bench supplies (SUPPLY_MODELS); the
+    characterisation keeps its ideal sources either way.
+    """
     folder = setup.run_dir
     point = ch.points_of(setup, 1)
     (record, details), = ch.characterise(point, runner, log)
@@ -371,7 +390,7 @@ def run(setup, command, runner=None, log=print, standin=False):
     log(f"trained by {training['trainer']}: delay {training['delay']}, vref {training['vref_e']}"
         f" {training['vref_o']}, latency {training['latency']}, table {[int(code) for code in training['table']]}")
 
-    job = lane_job(point[0], training["table"], training, details["launch_ps"] * PS, bits)
+    job = lane_job(point[0], training["table"], training, details["launch_ps"] * PS, bits, supply)
     runner_own = runner is None
     runner = runner or ch.Runner()
     try:
@@ -379,7 +398,7 @@ def run(setup, command, runner=None, log=print, standin=False):
     finally:
         if runner_own:
             runner.close()
-    log(f"lane {job.cpu:.0f} CPU-s")
+    log(f"lane with {supply} supplies {job.cpu:.0f} CPU-s")
     t, data = ch.waveforms(job)
     edges, decisions = lane_decisions(t, data, point[0].vdd)
     curves = {side: 1e-12 * np.asarray(record[f"clock_{side}"]) for side in ("e", "o")}
@@ -390,6 +409,7 @@ def run(setup, command, runner=None, log=print, standin=False):
     figures.update({"preamble_errors": result["preamble_errors"], "latency_ui": training["latency"],
                     "delay_code": training["delay"], "vref_code_e": training["vref_e"],
                     "vref_code_o": training["vref_o"], "logic_trained": int(training["trainer"] == "model"),
+                    "supply_network": int(supply == "network"),
                     "clock_residual_e_ps": 1e12 * result["residual_e"],
                     "clock_residual_o_ps": 1e12 * result["residual_o"],
                     "delay_codes_passing": details["codes_passing"],

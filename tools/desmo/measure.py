@@ -126,3 +126,36 @@ def energy_per_bit(t, supplies, start, stop, bits):
         power = -np.interp(grid, t, voltage) * np.interp(grid, t, current)
         total += np.trapezoid(power, grid)
     return total / bits
+
+
+# SUPPLY AND STROBE PATH
+def supply_droop(t, v, bench, start, stop):
+    """Worst dip of a supply pin below its bench source's level between start and stop."""
+    t, v = _waveform(t, v)
+    if not np.isfinite(bench) or bench <= 0:
+        raise MeasureError("droop needs the bench supply's level")
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError("droop window outside the waveform")
+    grid = np.concatenate(([start], t[(t > start) & (t < stop)], [stop]))
+    return float(bench - np.interp(grid, t, v).min())
+
+
+def edge_spread(residuals):
+    """Peak-to-peak and rms spread of edge times about their curve, worst over the clocks.
+
+    residuals: per clock, each edge's time less its characterised time. The
+    rms is taken about the clock's own mean, so a steady offset from the
+    curve is not counted; the two worsts may come from different clocks.
+    """
+    if not residuals:
+        raise MeasureError("no clock edges to spread")
+    peak, rms = [], []
+    for name, values in residuals.items():
+        values = np.asarray(values, dtype=float)
+        if values.ndim != 1 or values.size < 2:
+            raise MeasureError(f"clock {name} needs at least two edges")
+        if not np.all(np.isfinite(values)):
+            raise MeasureError(f"clock {name} holds NaN or inf")
+        peak.append(float(np.ptp(values)))
+        rms.append(float(values.std()))
+    return max(peak), max(rms)

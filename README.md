@@ -136,6 +136,28 @@ for doubled wire loads), `make synth` synthesises the logic at the slow corner
 and times it, `make plots` redraws the plots, and `make crossed` and `make
 strobe-seeds` run the crossed corners and the 20-seed strobe path outside CI.
 
+`make wire2` runs the transistor lane, slicer_offset and every block bench at
+tt, ss and ff, each once with the corner's wire loads and once with them
+doubled, and prints one table in which each wire-2 column is set against its
+corner. Each run is saved in `build/wire2` with its exit status and CPU time,
+so a second call only reprints the table; delete the folder to run again.
+`WIRE2_BENCHES` and `WIRE2_CONDITIONS` choose the rows and columns, and
+`WIRE2_JOBS` (4) and `WIRE2_LANES` (2) set how many runs, and how many of
+them lanes, go at once. Its last results are in `doc/datasheet.rst`.
+
+## Faults
+
+Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy
+of the project, and each must make one row fail.
+
+| fault | slip | row that catches it |
+|---|---|---|
+| `scan_centre_edge` | the margin scan centres a pin on the eye's right edge | `logic_bench` |
+| `vref_range_resistor` | the VREF ladder's upper range resistor typed 6.4504 kΩ for 64.504 kΩ, so the lower code levels lie below the ladder and power-up training fails | `wire2_model_failed_checks` (the model bench at ss with doubled wire loads) |
+| `vref_leg_digits` | the ladder's top leg typed 17.54 kΩ for 15.74 kΩ, so it steps down by about 6 LSB at code 63 to 64 | `vref_dac_step_rc_fast` |
+
+The layout fault comes with the logic's flow (`signoff/pending`).
+
 The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`,
 Verilator, Icarus Verilog, yosys with read_slang, OpenSTA, and `signoff`, the
 project's sign-off command. `signoff run` ends in one verdict line, and only
