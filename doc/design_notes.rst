@@ -527,6 +527,15 @@ Lane bench
   first step ("timestep too small", node vdd_tx_bump). The lane deck now
   carries rshunt = 1e12, as the offset decks do, and optran finds the point.
   The ss figures did not change in the fourth digit.
+* **KLU lost the operating point at tt.** With the strobe receiver without
+  cross pairs, the tt lane trained to codes 69, 67 and 67 on two-level drive
+  (``make wire2``), and its deck stopped at the operating point even with
+  rshunt: source stepping left the delay line's MOS capacitor nodes
+  singular, and the transient operating point stopped at its first step
+  ("timestep too small", node vdd_tx_bump). The same deck with Sparse found
+  the point and ran in 562 CPU-s. The lane now runs its deck once more with
+  Sparse when KLU finds no operating point, and any other stop fails it. The
+  defined start of those capacitor nodes is still to be built.
 * **Start-up ring.** The package starts at the operating point's current
   and rings when the clocks start: 3.1 mV at vdd_tx at ss and 3.6 mV at tt,
   0.7 ns after the first clock edge, decaying with 2L/R = 2 ns. Droop and

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from desmo import characterise as ch
-from desmo import lane, measure, params
+from desmo import lane, measure, params, spice
 
 UI = lane.UI
 PS = ch.PS
@@ -291,3 +291,47 @@ def test_training_read_from_the_model_bench(monkeypatch, tmp_path):
     figures["train.pin0.table"] = "0,1,0"
     with pytest.raises(measure.MeasureError):
         lane.model_training(tmp_path / "p.params", tmp_path)
+
+
+# OPERATING POINT RETRY
+class FakeRunner:
+    def __init__(self, errors):
+        self.errors = list(errors)
+        self.decks = []
+
+    def submit(self, job):
+        self.decks.append(job)
+        return job
+
+    def finish(self, job, future):
+        error = self.errors.pop(0)
+        if error:
+            raise spice.SimError(error)
+        return job
+
+
+def test_lane_runs_again_with_sparse_when_klu_finds_no_operating_point():
+    runner = FakeRunner(["lane.log: Error: Transient op failed, timestep too small", None])
+    job = lane.run_lane(runner, lambda klu: {"klu": klu}, log=lambda text: None)
+    assert job == {"klu": False}
+    assert [deck["klu"] for deck in runner.decks] == [True, False]
+
+
+def test_lane_stands_on_klu_when_it_runs():
+    runner = FakeRunner([None])
+    assert lane.run_lane(runner, lambda klu: {"klu": klu}, log=lambda text: None) == {"klu": True}
+
+
+@pytest.mark.parametrize("errors", [["lane.log: analysis did not finish"],
+                                    ["lane.log: Error: Transient op failed", "lane.log: Error: singular matrix"]])
+def test_lane_fails_on_any_other_stop(errors):
+    with pytest.raises(spice.SimError):
+        lane.run_lane(FakeRunner(errors), lambda klu: {"klu": klu}, log=lambda text: None)
+
+
+def test_lane_deck_names_its_solver(tmp_path):
+    point = ch.points_of(ch.local_setup("tt", None, tmp_path), 1)[0]
+    table = np.array([7 if (index >> 2) & 1 else 0 for index in range(16)])
+    training = {"delay": 64, "vref_e": 64, "vref_o": 64}
+    sparse = lane.lane_job(point, table, training, 80e-12, lane.lane_bits(), klu=False).text
+    assert "\n.options rshunt=1e12\n" in sparse and "klu" not in sparse.lower().split(".control")[0]

@@ -1,4 +1,5 @@
 import json
+import re
 import shlex
 import sys
 from pathlib import Path
@@ -6,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import characterise as ch
-from . import measure, params, solver
+from . import measure, params, solver, spice
 from .characterise import PS, START, STROBE_PERIOD, UI, WORD
 
 D_BENCH = 4                      # words from a decision to rx_dec
@@ -29,6 +30,7 @@ SUPPLY_MODELS = ("network", "ideal")  # bench supply: package R and L to the sli
 # left the operating point singular, and with the package's L in series the transient op
 # failed too. 1 Tohm from every node to ground, as in the offset decks, lets it finish.
 LANE_OPTIONS = "rshunt=1e12"
+OP_FAILURE = re.compile(r"op failed|operating point could not|initial timepoint", re.IGNORECASE)
 
 
 # TABLE AND CODES
@@ -225,7 +227,7 @@ def slice_and_channel():
             + ch.channel() + "cq_e q_e 0 1f\ncqb_e qb_e 0 1f\ncq_o q_o 0 1f\ncqb_o qb_o 0 1f\n")
 
 
-def lane_job(point, table, training, launch, bits, supply="network"):
+def lane_job(point, table, training, launch, bits, supply="network", klu=True):
     if supply not in SUPPLY_MODELS:
         raise ValueError(f"supply is one of {', '.join(SUPPLY_MODELS)}")
     vdd = point.vdd
@@ -238,8 +240,28 @@ def lane_job(point, table, training, launch, bits, supply="network"):
             + ch.code_sources("ve", training["vref_e"], vdd)
             + ch.code_sources("vo", training["vref_o"], vdd))
     tstop = START + WORD * (len(codes) / 4 + 2)
-    deck = point.deck("lane", body, ch.transient(tstop), LANE_PROBES, gmin=False, options=LANE_OPTIONS)
+    deck = point.deck("lane", body, ch.transient(tstop), LANE_PROBES, gmin=False, klu=klu, options=LANE_OPTIONS)
     return ch.Job(point, "lane", deck, LANE_PROBES, tstop)
+
+
+def run_lane(runner, make_job, log=print):
+    """The lane deck with KLU, and once more with Sparse if KLU cannot find its operating point.
+
+    At tt on the delay line of 32 taps (codes 69, 67, 67, two-level drive) KLU's
+    transient operating point stopped at its first step even with rshunt, while
+    Sparse found it. Any other failure stands.
+    """
+    job = make_job(True)
+    try:
+        runner.finish(job, runner.submit(job))
+        return job
+    except spice.SimError as error:
+        if not OP_FAILURE.search(str(error)):
+            raise
+        log(f"lane deck found no operating point with KLU ({error}); running it with Sparse")
+    job = make_job(False)
+    runner.finish(job, runner.submit(job))
+    return job
 
 
 # DECISIONS AND COMPARE
@@ -390,11 +412,11 @@ def run(setup, command, runner=None, log=print, standin=False, supply="network")
     log(f"trained by {training['trainer']}: delay {training['delay']}, vref {training['vref_e']}"
         f" {training['vref_o']}, latency {training['latency']}, table {[int(code) for code in training['table']]}")
 
-    job = lane_job(point[0], training["table"], training, details["launch_ps"] * PS, bits, supply)
     runner_own = runner is None
     runner = runner or ch.Runner()
     try:
-        runner.finish(job, runner.submit(job))
+        job = run_lane(runner, lambda klu: lane_job(point[0], training["table"], training,
+                                                    details["launch_ps"] * PS, bits, supply, klu), log)
     finally:
         if runner_own:
             runner.close()
