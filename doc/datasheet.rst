@@ -122,8 +122,8 @@ Supply network
 --------------
 
 The lane deck feeds each supply from its bench source through 0.1 Ω and
-100 pH of package, and the slice holds 500 pF of on-die decap on vdd_tx and
-100 pF on vdd_rx, both scaled by cpass. Energy is taken at the bench
+100 pH of package with 1 Ω across the inductor, and the slice holds 500 pF
+of on-die decap on vdd_tx and 100 pF on vdd_rx, both scaled by cpass. Energy is taken at the bench
 sources. Droop is the worst dip below the bench supply, and strobe-path
 jitter the spread of each slicer clock's edges about its characterised
 curve, worst of the two slicers, both over the 127 compared UIs. The

@@ -525,8 +525,14 @@ Lane bench
   nodes singular, as it does with ideal supplies, where optran then finds
   the point. With the package's inductors in series optran stopped at its
   first step ("timestep too small", node vdd_tx_bump). The lane deck now
-  carries rshunt = 1e12, as the offset decks do, and optran finds the point.
-  The ss figures did not change in the fourth digit.
+  carries rshunt = 1e12, as the offset decks do, and optran found the point
+  there. The ss figures did not change in the fourth digit. With the strobe
+  receiver without cross pairs the tt, ff and ff wire-2 lanes of ``make
+  wire2`` stopped there again, with KLU and with Sparse. A resistor of 1 Ω
+  across each package inductor, the planes' loss that takes over above
+  1.6 GHz, lets optran find the point at tt and ff; 5 Ω did not. The package
+  is now 0.1 Ω and 100 pH with 1 Ω across the inductor, which lowers the
+  resonance's Q from 4.5 to about 1.5.
 * **KLU lost the operating point at tt.** With the strobe receiver without
   cross pairs, the tt lane trained to codes 69, 67 and 67 on two-level drive
   (``make wire2``), and its deck stopped at the operating point even with

@@ -24,7 +24,7 @@ xpad_dqs_c dqs_c vss pad_esd
 
 * DECOUPLING
 * Sized against the package's 0.1 ohm and 100 pH. The resonance sits at 0.71 GHz, clear of the
-* 2 GHz clock, with sqrt(L/C) = 0.45 ohm and Q 4.5. With two-level drive at tt the worst UI draws
+* 2 GHz clock, with sqrt(L/C) = 0.45 ohm and Q 4.5 before the package's own loss. With two-level drive at tt the worst UI draws
 * 0.25 pC over the 7.6 mA mean (0.5 mV here), the data moves that mean by up to 1.8 mA over four
 * UI (0.8 mV through 0.45 ohm), and the mean drops 0.76 mV across the R. The droop stays within
 * 0.5% of vdd at every corner; ff, with cpass at 0.8 and 39 mA peaks, comes closest.

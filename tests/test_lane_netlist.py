@@ -63,8 +63,16 @@ def supply_faults(subckts, slice_line, elements):
             found.append(f"top: no single bench source {source}")
             continue
         node = path[0][1].lower() if path[0][2] == "0" else path[0][2].lower()
+        damping = []
         for kind in "rl":
             users = [words for words in elements if words is not path[-1] and touches(words, node)]
+            inductors = [words for words in users if words[0][0].lower() == "l"]
+            if kind == "l" and len(inductors) == 1:
+                # a resistor across the inductor is the package's own loss
+                pair = {word.lower() for word in inductors[0][1:3]}
+                damping = [words for words in users if words[0][0].lower() == "r"
+                           and {word.lower() for word in words[1:3]} == pair]
+                users = [words for words in users if all(words is not other for other in damping)]
             if len(users) != 1 or users[0][0][0].lower() != kind:
                 found.append(f"top: {source} reaches {node} without a series {kind.upper()}")
                 break
@@ -72,7 +80,8 @@ def supply_faults(subckts, slice_line, elements):
             node = next(word.lower() for word in users[0][1:3] if word.lower() != node)
         else:
             others = [words[0] for words in elements if touches(words, pin)
-                      and words is not path[-1] and words[0].lower() != slice_line.split()[0].lower()]
+                      and words is not path[-1] and all(words is not other for other in damping)
+                      and words[0].lower() != slice_line.split()[0].lower()]
             if node != pin or others:
                 found.append(f"top: {source} reaches {port} other than through its package")
         if not has_decap(subckts, slice_name, port, "vss"):
@@ -155,6 +164,9 @@ def test_check_sees_a_missing_package_element_or_decap(tmp_path):
     no_resistor = re.sub(r"^rpkg_rx vdd_rx_bench vdd_rx_bump \S+$", "lshort vdd_rx_bench vdd_rx_bump 1p",
                          text, count=1, flags=re.M)
     assert any("vrx reaches" in fault and "series R" in fault for fault in faults(no_resistor))
+    bleed = re.sub(r"^rdamp_tx vdd_tx_bump vdd_tx (\S+)$", r"rdamp_tx vdd_tx_bump 0 \1", text, count=1, flags=re.M)
+    assert bleed != text
+    assert any("vtx reaches" in fault and "series L" in fault for fault in faults(bleed))
     bypass = text.replace("\nvtx vdd_tx_bench", "\ncbypass vdd_tx 0 1n\nvtx vdd_tx_bench")
     assert any("other than through its package" in fault for fault in faults(bypass))
     for block, port in (("desmo_tx", "vdd_tx"), ("desmo_rx", "vdd_rx")):

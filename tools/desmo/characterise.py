@@ -33,6 +33,10 @@ MAX_STEP = 2e-12
 # board's decoupling (about 90 pH, 80 mohm). Bench values, the same at every corner.
 PACKAGE_OHMS = 0.1
 PACKAGE_HENRIES = 100e-12
+# The planes' loss, which takes over from the inductance above 1.6 GHz. Without it the
+# lane's transient operating point stopped at its first step at tt and ff on the
+# inductors' nodes; 5 ohm was not enough.
+PACKAGE_DAMPING_OHMS = 1.0
 # KLU fails the lane's operating point at some VREF codes (tt, 66 and 65), and
 # gmin and source stepping fail too; a 20 ns transient with 10 ps steps finds it
 OPTRAN = "1 1 1 10p 20n 0"
@@ -221,7 +225,8 @@ def supplies(vdd, receive=True, package=False):
             continue
         text += (f"v{name} {net}_bench 0 {vdd}\n"
                  f"rpkg_{name} {net}_bench {net}_bump {PACKAGE_OHMS}\n"
-                 f"lpkg_{name} {net}_bump {net} {PACKAGE_HENRIES:.4e}\n")
+                 f"lpkg_{name} {net}_bump {net} {PACKAGE_HENRIES:.4e}\n"
+                 f"rdamp_{name} {net}_bump {net} {PACKAGE_DAMPING_OHMS}\n")
     return text
 
 
