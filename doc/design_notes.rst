@@ -431,6 +431,35 @@ Control logic
   (−0.086 ns worst, 36,154 cells, before the fixes above and in the solver).
   ABC moves the worst paths by tens of picoseconds between near-equal
   netlists.
+* **Rescan centre put at code 0 at ff.** On the 32-tap line the model's long
+  run at ff (seed 1) trained the pins at delay codes 36 and 37, where the
+  line's steps are finest (1.5 ps against 2.4 ps near code 64). The ramp to
+  95 C and the supply step took them to codes 24 to 27, where the PRBS eye
+  reached past code 0. In tracking an edge at a range end put the centre at
+  the range end itself and held the pin, so eight pins went to code 0, the
+  logic raised fail 0xD4 and 183 bits were wrong (24 delay_clip_silent
+  hits). A clipped edge in tracking now puts the centre half the last width
+  in from the other edge, as at power-up, and only a centre held at a range
+  end fails and holds the pin. The same run then ended with no error and
+  the pins at codes 24 to 27 (model, parameters of that run reused).
+* **Scan restarts under noise at ss.** The same long run at ss did not
+  complete the rescan asked for at the hot end within its 1,000,000 words:
+  pin 0's 2-D rescan restarted three times, each time on a repeat of a VREF
+  edge of slicer O whose verdict the model showed decided by noise (13
+  restarts against 28 complete scans over the run). A repeat two codes from
+  a bracket is 8.4 mV on the ss ladder, under three sigma of the 3.1 mV
+  noise. Repeats three codes from the bracket removed every restart at ss,
+  but the logic bench's scan_step_middle case then failed: with the supply
+  stepped halfway through a scan, no repeat disagreed and a point three
+  steps from the model's eye stood. Repeats are back at two codes, and a
+  repeat that disagrees is now taken once more before it restarts the scan,
+  so noise must turn it twice while a moved eye turns it every time. The
+  long runs on parameters characterised from the present circuits (seed 1)
+  then completed every scan at tt, ss, ff and ss with doubled wire loads,
+  with 0 to 2 restarts, and the logic bench passed scan_step_middle again.
+  The track case of tests/test_control.py passed with repeats three codes
+  out and fails again with the retry (pins 4 and 6 end 5 to 6 codes of VREF
+  above the bench's eye centre, 3 allowed); it stays a listed miss.
 
 Model
 -----

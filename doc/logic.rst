@@ -131,12 +131,16 @@ Each edge is a search from the centre. Untested, it steps out (the first step gi
 the caller, then a quarter UI) until a point fails, then halves the bracket. The two
 sides take turns point by point, and on the VREF axis a point sets one trial for each
 slicer. When every edge is found, the last bracket of each is measured again two codes
-further in, which must pass, and two codes further out, which must fail. A disagreement
-restarts the scan, three times at most. A VREF edge starts at its ladder end. If the
+further in, which must pass, and two codes further out, which must fail. A repeat that
+disagrees is taken once more, and a second disagreement restarts the scan, three times
+at most. A VREF edge starts at its ladder end. If the
 ladder end passes, the eye leaves the ladder and the VREF axis is scanned again on
 reduced drive (levels 2 and 5), and a second pass at a ladder end fails the scan. An
 edge at a delay range end puts the centre half the last width in from the other edge,
-or at the range end itself in tracking.
+held at the range end. In tracking the scan counts as clipped only when the centre is
+so held (or both edges are at range ends), and the tracker then raises ``fail`` and
+holds the pin; an eye that reaches past a range end with its centre inside is
+followed.
 
 A delay point passes only if both slicers pass PRBS and a 1010 point at the same codes
 shows the pin's own UI: slicer E's majority equal to the one taken at the centre when

@@ -13,7 +13,7 @@ module margin_scan (
   input  logic [6:0]  reach_in,                       // first step out, plus half the pin's width when asked
   input  logic        reach_width,
   input  logic        from_probe,                     // 1-D: start each edge from the pin's last probe
-  input  logic        end_on_clip,                    // a delay edge at a range end puts the centre there
+  input  logic        end_on_clip,                    // tracking: clipped only when the centre is held at a range end
   input  logic [8:0]  probe_low_failed,
   input  logic [8:0]  probe_high_failed,
   input  logic [6:0]  start_delay,                    // alignment from this code, or from the data code
@@ -29,7 +29,7 @@ module margin_scan (
   output logic [8:0]  failed_pins,
   output logic [3:0]  reason,
   output logic [8:0]  moved_pins,
-  output logic [8:0]  clipped_pins,                   // a delay edge at a range end
+  output logic [8:0]  clipped_pins,                   // a delay edge at a range end (end_on_clip: the centre held there)
   output logic [6:0]  low_edge,
   output logic [6:0]  high_edge,
   output logic        low_clipped,
@@ -87,7 +87,7 @@ module margin_scan (
   // Four searchers of 17 bits, {clipped, finished, tested, outer, inner}: 0 and 1 the low
   // and high edge of the delay axis or of slicer E's VREF, 2 and 3 slicer O's.
   localparam int PART = 0, STAGE = 1, AXIS = 3, REDUCED = 4, RESTARTS = 5, REPEAT = 7, TURN = 9,
-                 FIRST = 10, REFERENCE = 11, PENDING = 12, SEARCHERS = 13;
+                 FIRST = 10, REFERENCE = 11, PENDING = 12, RETRIED = 13, SEARCHERS = 14;
   localparam int SEARCHER = 17, TESTED = 14, FINISHED = 15, CLIPPED_FLAG = 16;
   localparam int ENTRY = SEARCHERS + 4 * SEARCHER;
   localparam logic [1:0] CENTRE = 2'd0, SEARCH = 2'd1, REPEATS = 2'd2, ENDED = 2'd3;
@@ -318,6 +318,7 @@ module margin_scan (
   logic       record_e, record_o;
   logic       restarted, failed_now, vref_found;
   logic [6:0] found_vref_e, found_vref_o, centre_new, width_new;
+  logic       centre_at_end;
   logic [3:0] fail_reason;
 
   // A pin's verdicts are taken in stage A; the engine holds them through the pass.
@@ -347,8 +348,10 @@ module margin_scan (
   assign in_scan = head[PART] && head[STAGE +: 2] != ENDED;
 
   // An edge at a delay range end leaves the eye's centre unknown past it: the centre is
-  // put half the last width in from the other edge, held at the range end; in tracking,
-  // where the pin is then held, at the range end itself.
+  // put half the last width in from the other edge, held at the range end. In tracking
+  // only a centre so held (or an eye past both ends) counts as clipped, and the pin is
+  // then held; the line's steps are finest at its low end, where the eye of a cold,
+  // fast slice can reach past code 0 with its centre well inside.
   always_comb begin
     logic [6:0] half;
     logic [7:0] held_sum;
@@ -358,7 +361,8 @@ module margin_scan (
     high_clip = head[SEARCHERS + SEARCHER + CLIPPED_FLAG];
     held_sum = high_clip ? {1'b0, inner_of(head, 0)} + {1'b0, half} : {1'b0, inner_of(head, 1)} - {1'b0, half};
     centre_new = !(low_clip || high_clip) ? middle(inner_of(head, 0), inner_of(head, 1))
-                 : held_sum[7] || end_on_clip ? {7{high_clip}} : held_sum[6:0];
+                 : held_sum[7] ? {7{high_clip}} : held_sum[6:0];
+    centre_at_end = (low_clip && high_clip) || ((low_clip || high_clip) && held_sum[7]);
     width_new = inner_of(head, 1) - inner_of(head, 0);
     found_vref_e = middle(inner_of(head, 0), inner_of(head, 1));
     found_vref_o = middle(inner_of(head, 2), inner_of(head, 3));
@@ -405,6 +409,7 @@ module margin_scan (
         n[REDUCED] = 1'b0;
         n[RESTARTS +: 2] = '0;
         n[REPEAT +: 2] = '0;
+        n[RETRIED] = 1'b0;
         // A re-centre starts each edge from the probe on its side: a failed probe is the
         // edge's first failing code, a passing one its last passing code.
         if (seeded && mode == LINE_MODE) begin
@@ -457,10 +462,16 @@ module margin_scan (
                 end
               end
 
+              // A repeat that disagrees is taken once more before it restarts the scan:
+              // noise turns a point two codes from its bracket now and then, a moved eye
+              // turns it twice.
               REPEATS: begin
                 wrong = (!answered_skip[0] && verdict[0] == head[REPEAT + 1])
                         || (!answered_skip[1] && verdict[1] == head[REPEAT + 1]);
-                if (wrong) begin
+                n[RETRIED] = wrong && !head[RETRIED];
+                if (wrong && !head[RETRIED]) begin
+                  // same repeat again
+                end else if (wrong) begin
                   restarted = 1'b1;
                   if (head[RESTARTS +: 2] == 2'd3) begin
                     n[STAGE +: 2] = ENDED;
@@ -557,6 +568,7 @@ module margin_scan (
         if (n[AXIS] ? &finished : &finished[1:0]) begin
           n[STAGE +: 2] = mode == UI_MODE ? ENDED : REPEATS;
           n[REPEAT +: 2] = '0;
+          n[RETRIED] = 1'b0;
         end
       end
       if (axis_end_q) begin
@@ -627,6 +639,7 @@ module margin_scan (
   logic       ended_complete, ended_clipped;
   logic [6:0] align_code;
   logic       d_delay, d_vref, d_width, d_failed, d_ended, d_moved, d_clipped, d_low_clip, d_high_clip;
+  logic       d_at_end;
   logic [3:0] d_pin, d_reason;
   logic [6:0] d_vref_e, d_vref_o, d_width_value, d_low, d_high;
 
@@ -654,6 +667,7 @@ module margin_scan (
       d_ended <= 1'b0;
       d_moved <= 1'b0;
       d_clipped <= 1'b0;
+      d_at_end <= 1'b0;
       d_low_clip <= 1'b0;
       d_high_clip <= 1'b0;
       d_pin <= '0;
@@ -672,6 +686,7 @@ module margin_scan (
       d_ended <= ended_now && !failed_q;
       d_moved <= ended_moved;
       d_clipped <= ended_clipped;
+      d_at_end <= centre_at_end;
       d_low_clip <= committed[SEARCHERS + CLIPPED_FLAG];
       d_high_clip <= committed[SEARCHERS + SEARCHER + CLIPPED_FLAG];
       d_pin <= pass_pin;
@@ -751,7 +766,7 @@ module margin_scan (
       end
       if (d_ended) begin
         moved_pins[d_pin] <= d_moved;
-        clipped_pins[d_pin] <= d_clipped;
+        clipped_pins[d_pin] <= end_on_clip ? d_at_end : d_clipped;
         low_edge <= d_low;
         high_edge <= d_high;
         low_clipped <= d_low_clip;

@@ -8,7 +8,7 @@ from pathlib import Path
 from . import budget, characterise, lane, measure, model, params, spice
 
 SEED = 1
-WORKERS = 2                      # ngspice processes at once; signoff runs the lane beside this bench
+WORKERS = 3                      # ngspice processes at once, as the lane: the model benches end the run
 PINS = model.PINS
 FIGURES = ("scan_eye_width_ui", "jitter_rms_ps", "noise_rms_mv", "scan_error_steps")
 
