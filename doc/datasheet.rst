@@ -128,26 +128,27 @@ sources. Droop is the worst dip below the bench supply, and strobe-path
 jitter the spread of each slicer clock's edges about its characterised
 curve, worst of the two slicers, both over the 127 compared UIs. The
 figures are from the schematic, seed 1, wire 1, each run with its own
-characterisation and the logic's codes (``tools/corner.py lane --corner ss``
-with and without ``--supply ideal``, and ``--corner tt``), on the delay line
-of 32 taps and the strobe receiver with cross pairs.
+characterisation and the logic's codes: the network columns from the lanes
+of ``make wire2`` on commit 8530adc, the ideal column from
+``tools/corner.py lane --corner ss --supply ideal`` on the same commit.
 
 ============================================ ========== ============== ==========
 figure                                       ss network ss ideal       tt network
 ============================================ ========== ============== ==========
 PRBS7 errors in 127 compared bits            0          0              0
-eye height at the slicer input (mV)          294.3      294.6          455.5
-eye width at the slicer input (UI)           0.874      0.876          0.910
-energy at the bench sources (pJ/bit)         0.655      0.654          0.769
-droop at vdd_tx (mV)                         1.64       0              1.83
-droop at vdd_rx (mV)                         0.08       0              0.11
-strobe-path jitter, peak-to-peak (ps)        3.60       3.63           2.63
-strobe-path jitter, rms (ps)                 0.90       0.91           0.68
-model eye height against the lane (%)        0.26       0.35           0.12
+eye height at the slicer input (mV)          339.0      339.3          490.9
+eye width at the slicer input (UI)           0.900      0.902          0.936
+energy at the bench sources (pJ/bit)         0.642      0.642          0.706
+droop at vdd_tx (mV)                         1.43       0              1.93
+droop at vdd_rx (mV)                         0.06       0              0.09
+strobe-path jitter, peak-to-peak (ps)        3.23       3.14           2.54
+strobe-path jitter, rms (ps)                 0.87       0.86           0.63
+model eye height against the lane (%)        3.11       3.22           0.02
 ============================================ ========== ============== ==========
 
-The codes were delay 73, VREF 63 and 70 at ss, and 68, 66 and 66 at tt. The
-network moves the eye and the strobe-path jitter by 1% or less at ss.
+The codes were delay 74, VREF 64 and 70 and the table 1 1 0 0 7 7 6 6 at ss,
+and delay 69, VREF 67 and 67 with two-level drive at tt. The network moves
+the eye by 0.1% and the strobe-path jitter by 3% at ss.
 
 Blocks
 ------
@@ -214,44 +215,91 @@ The duty error misses its 3 ps design point after three attempts
 Doubled wire loads
 ------------------
 
-Every margin below is taken at ss, once with the corner's wire loads and
-once with all of them doubled. Lane figures are from the ``signoff run``
-above; block figures are from the block benches run by
-``tools/run_bench.py --corner ss --wire 1`` and ``--wire 2`` (what
-``make benches CORNER=ss WIRE=2`` runs).
+``make wire2`` runs the transistor lane, the 20-seed slicer offsets and every
+block bench at tt, ss and ff, once with the corner's wire loads and once with
+every wire load doubled (w2). Figures are from the transistor schematic, seed 1
+on the seeded benches. The block benches are from the ``make wire2`` run on
+commit ac105e1, whose block circuits this commit keeps (later commits added
+only the slice-level decap and the lane's package); the lanes are from the
+``make wire2`` run on commit 8530adc, each with its own characterisation and
+the logic's codes, on the supply network. CI holds the wire-2 rows at ss
+(lane, delay step, live step, model) and at ff (delay range).
 
-=============================================== ========= ========= ==================
-margin at ss                                    wire 1    wire 2    limit or point
-=============================================== ========= ========= ==================
-lane eye height (mV)                            316.1     313.7     180 (stretch 150)
-lane eye width (UI)                             0.904     0.898     0.55
-lane PRBS7 errors in 127 bits                   0         0         0
-lane energy (pJ/bit)                            0.637     0.650     2.7 at tt
-strobe path, largest step in the lane (ps)      4.85      18.9      8
-strobe path, codes that pass the strobe         128       126
-delay line bench, largest step (ps)             5.67      no edge   8
-delay line bench at ff, range (ps)              291       325       140
-slicer decision, 5 mV (ps)                      40.9      50.9      60
-raw slicer offset, seed 1 (mV)                  −4.38     −4.38
-strobe receiver duty error, seed 1 (ps)         −0.80     −0.86     3 at 3 sigma
-clock generator skew (ps)                       0.49      0.35      2
-serialiser crossing spread (ps)                 1.53      1.83
-serialiser errors in 320 bits                   0         0         0
-driver delay (ps)                               31.1      32.9
-clock buffer skew (ps)                          0.31      0.30      2
-VREF DAC settling, full step (ns)               12.5      12.5      16
-=============================================== ========= ========= ==================
+=========================================== ========= ========= ========= ========= ========= ========= ====================
+margin                                      tt        tt w2     ss        ss w2     ff        ff w2     limit or point
+=========================================== ========= ========= ========= ========= ========= ========= ====================
+lane PRBS7 errors in 127 bits               0         0         0         0         0         —         0
+lane eye height (mV)                        490.9     489.8     339.0     239.2     696.0     —         180 at ss, w1 and w2
+lane eye width (UI)                         0.936     0.932     0.900     0.864     0.932     —         0.55 at ss
+lane energy (pJ/bit)                        0.706     0.710     0.642     0.662     0.745     —         2.7 at tt
+model eye height against the lane (%)       0.02      0.20      3.11      3.00      0.74      —         20
+lane delay code chosen                      69        54        74        54        36        —
+lane strobe codes that pass, of 17          17        17        17        17        17        —         all
+lane droop at vdd_tx (mV)                   1.93      1.95      1.43      1.44      2.43      —
+lane strobe-path jitter, p-p (ps)           2.54      2.57      3.23      3.19      1.87      —
+delay line, largest step (ps)               3.58      4.28      5.05      6.27      3.09      3.29      8 at ss
+delay line, smallest step (ps)              1.52      1.75      1.97      2.36      1.16      1.32      monotonic
+delay line, range (ps)                      334       391       444       541       274       307       140 at ff
+delay line, code 0 (ps)                     128       145       171       201       102       112
+delay line, edges lost or late              0         0         0         0         0         0         0
+code stepped live, narrowest clock (ps)     91.0      85.6      83.8      75.4      97.8      92.7      60 at ss
+code stepped live, worst edge error (ps)    30.7      37.5      38.0      48.8      26.8      30.4      one step (open)
+code stepped live, pulses lost              0         0         0         0         0         0         0 at ss
+strobe receiver duty error, seed 1 (ps)     -0.35     -0.35     -0.62     -0.59     -0.25     -0.25     3 at 3 sigma
+strobe path duty error, seed 1 (ps)         -0.44     -0.42     -0.91     -0.84     -0.26     -0.25     3
+clock generator skew, worst (ps)            0.48      0.51      0.53      0.66      0.36      0.34      2
+slicer decision, 5 mV (ps)                  31.0      37.4      40.9      50.9      23.4      27.2      60
+slicer offset after training, 20 seeds (mV) 4.08      5.58      5.47      4.72      4.94      4.94      10
+VREF DAC settling, full step (ns)           9.24      9.24      12.49     12.50     6.61      6.61      16
+VREF DAC smallest step (LSB)                0.99      0.99      0.90      0.90      1.00      1.00      monotonic
+clock buffer skew (ps)                      1.36      1.37      1.41      1.46      1.27      1.29      2
+serialiser errors in 320 bits               0         0         0         0         0         0         0
+serialiser crossing spread (ps)             4.11      4.89      5.30      6.38      3.54      4.04
+serialiser narrowest pulse (ps)             121.8     121.0     121.4     120.6     122.2     121.7
+driver impedance over the codes (Ω)         45.1–46.3 45.1–46.3 55.9–58.7 55.9–58.7 35.6–36.5 35.6–36.5 45 at tt
+driver level error, worst code (mV)         3.0       3.0       7.2       7.2       3.6       3.6
+driver leg group skew (ps)                  1.26      1.34      1.62      1.77      1.02      1.07
+strobe driver pair skew (ps)                0.64      0.73      0.63      0.71      0.58      0.64
+=========================================== ========= ========= ========= ========= ========= ========= ====================
 
-Doubled wire loads cost the eye little, because the driver's levels and
-impedance carry no wire load and the data path's extra delay is common to
-data and strobe. The delay line is the block that moves. Up to code 112 its
-steps stay within 8 ps and it is monotonic. Above that the strobe pulse
-shrinks along the line, the steps become erratic (from −16 to +19 ps) and
-codes 125 and 127 lose the strobe. The delay line's own bench at ss then
-stops, because code 127 puts no edge at the output. The lane never chooses a
-code that passes no edge, and the codes that it chooses sit near the middle
-of the range. At ff the range grows from 291 to 325 ps and the largest step
-from 2.95 to 3.33 ps.
+The ff lane with doubled wire loads stopped at its operating point, so its
+column is empty: with the logic's codes (delay 80, VREF 66 and 66, two-level
+drive) neither KLU nor Sparse found the transient's first point, and ngspice
+named the internal nodes of the delay line's MOS-capacitor loads
+(``xload*.ncap_p``, ``ncap_n``) and then ``vdd_rx_bump``. The delay line's
+own bench at ff with doubled loads passed. Giving those nodes a defined start
+is open work (``review_f5`` in ``signoff/pending``).
+
+How each margin moves when every wire load doubles:
+
+- Lane eye. At tt it barely moves (490.9 to 489.8 mV, 0.936 to 0.932 UI):
+  the driver's levels and impedance carry no wire load, and the data path's
+  added delay is common to data and strobe. At ss it falls from 339.0 to
+  239.2 mV and 0.900 to 0.864 UI, above the 180 mV and 0.55 UI rows held at
+  ss with wire 2. The logic solved another table there
+  (first half 1 1 0 0 6 7 5 5 against 1 1 0 0 7 7 6 6) and another delay
+  code (54 against 74); the lane was not run with the wire-1 table at wire 2,
+  so the shares of the table and of the wires in that drop are not
+  separated. The model's eye stays within 3.0 to 3.1% of the lane's at ss.
+- Energy rises 0.6% at tt and 3% at ss; supply droop and strobe-path jitter
+  move by less than 0.05 mV and 0.05 ps.
+- Delay line, the block that moves most. Its largest step grows 7 to 24%
+  (5.05 to 6.27 ps at ss, against 8), its range 12 to 22% (274 to 307 ps at
+  ff, against 140), and code 0 10 to 17%. It stays monotonic and passes
+  every edge at every corner, and the lane's strobe passes every
+  characterised code. The logic's delay code moves down because code 0 and
+  every step are longer.
+- Code stepped live. The narrowest slicer clock pulse loses 5 to 8 ps (83.8
+  to 75.4 ps at ss, against 60), and the worst in-flight edge error grows 13
+  to 28% (38.0 to 48.8 ps at ss, an open design point); no pulse is lost.
+- Slicer decision time grows 16 to 24% (40.9 to 50.9 ps at ss, against 60).
+- Serialiser crossing spread grows 14 to 20%; clock buffer, driver and
+  strobe driver skews grow by at most 0.15 ps; the driver's impedance and
+  levels do not move.
+- Strobe receiver and strobe path duty, clock generator skew and the VREF
+  DAC move by under 0.15 ps, 0.15 ps and 0.1%. The slicer offsets left after
+  VREF training move by up to 1.5 mV either way, as their seeds fall on
+  other trim codes.
 
 CPU time
 --------

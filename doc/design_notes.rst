@@ -547,8 +547,9 @@ Lane bench
   linear estimate, each corner's load current through the package and the
   decap, came within 5% of those transients. On it 500 pF keeps the droop
   within 0.5% of vdd at every corner: 1.64 and 1.83 mV in the ss and tt
-  lanes, and about 3.4 mV at ff, which was not run with it outside CI. The
-  receiver draws 0.33 mA, and 100 pF leaves 0.08 to 0.11 mV on vdd_rx.
+  lanes, about 3.4 mV estimated at ff. With the damped package below, the
+  lanes of ``make wire2`` drooped 1.43, 1.93 and 2.43 mV at ss, tt and ff.
+  The receiver draws 0.33 mA, and 100 pF leaves 0.06 to 0.11 mV on vdd_rx.
 * **Operating point with the package.** At tt on the delay line of 32 taps
   (codes 68, 66, 66) source stepping left the line's floating capacitor
   nodes singular, as it does with ideal supplies, where optran then finds
@@ -561,7 +562,10 @@ Lane bench
   across each package inductor, the planes' loss that takes over above
   1.6 GHz, lets optran find the point at tt and ff; 5 Ω did not. The package
   is now 0.1 Ω and 100 pH with 1 Ω across the inductor, which lowers the
-  resonance's Q from 4.5 to about 1.5.
+  resonance's Q from 4.5 to about 1.5. The tt and ff lanes of ``make wire2``
+  then ran, and so did tt with doubled wire loads; ff with doubled wire loads
+  (codes 80, 66, 66) still stopped at the operating point with KLU and with
+  Sparse, on the delay line's MOS-capacitor nodes (``review_f5``).
 * **KLU lost the operating point at tt.** With the strobe receiver without
   cross pairs, the tt lane trained to codes 69, 67 and 67 on two-level drive
   (``make wire2``), and its deck stopped at the operating point even with

@@ -277,7 +277,7 @@ The ``model`` command bench runs once a corner::
 
 Under signoff the corner, its supply and temperature, the header, the netlist and the
 run folder come from the environment and ``--corner`` is left out. The bench
-characterises the corner's three points with ``tools/desmo/characterise.py`` (three
+characterises the corner's three points with ``tools/desmo/characterise.py`` (six
 ngspice processes at once, ``--workers``), writes ``model.params`` into the run folder,
 and runs the long run of the binary with ``+seed=1``. Every pin draws its noise and
 jitter from generators of its own, seeded from the run's seed and the pin. The bench

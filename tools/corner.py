@@ -73,7 +73,7 @@ def main():
     char.add_argument("--wire", type=float)
     char.add_argument("--out", required=True)
     char.add_argument("--folder", default="build/characterisation")
-    char.add_argument("--workers", type=int, default=characterise.WORKERS, choices=range(1, characterise.WORKERS + 1),
+    char.add_argument("--workers", type=int, default=characterise.WORKERS, choices=range(1, characterise.MAX_WORKERS + 1),
                       help="ngspice processes at once")
     args = parser.parse_args()
     try:

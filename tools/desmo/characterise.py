@@ -24,6 +24,7 @@ CHANNEL = "channel/chan_4mm.sp"
 
 LANE_SEED = 1
 WORKERS = 3                      # ngspice processes at once
+MAX_WORKERS = 6                  # three points' transmit, strobe or pin decks side by side
 START = 200e-12                  # first ck0 rising edge, grid time 0
 WORD_CHANGE = 0.5 * WORD         # words change at ck180 rising
 STEP = 0.25e-12

@@ -8,7 +8,7 @@ from pathlib import Path
 from . import budget, characterise, lane, measure, model, params, spice
 
 SEED = 1
-WORKERS = 3                      # ngspice processes at once, as the lane: the model benches end the run
+WORKERS = 6                      # ngspice processes at once: the three points' chains side by side
 PINS = model.PINS
 FIGURES = ("scan_eye_width_ui", "jitter_rms_ps", "noise_rms_mv", "scan_error_steps")
 
@@ -147,7 +147,7 @@ def parse_args(argv):
     parser.add_argument("--corner", choices=sorted(params.CORNERS), help="run outside signoff at this corner")
     parser.add_argument("--wire", type=float)
     parser.add_argument("--out", default="build/characterisation/model")
-    parser.add_argument("--workers", type=int, default=WORKERS, choices=range(1, characterise.WORKERS + 1))
+    parser.add_argument("--workers", type=int, default=WORKERS, choices=range(1, characterise.MAX_WORKERS + 1))
     parser.add_argument("--seed", type=int, default=SEED)
     parser.add_argument("--params", help="reuse this parameter file and skip the characterisation")
     return parser.parse_args(argv)
