@@ -93,9 +93,9 @@ Lane
 From one ``signoff run signoff/desmo.toml`` on the schematic, before the
 logic was built. The table and codes came from the reference solver and the
 lane bench's own characterisation at each corner. The lane now runs the
-logic's table and codes; its figures from the CI run of the commit that added
-the logic are in the README (eye height 464, 340, 688 and 288 mV at tt, ss, ff
-and ss with wire 2).
+logic's table and codes on the supply network; its present figures are in the
+README's transistor lane table (eye height 491, 339, 696 and 239 mV at tt, ss,
+ff and ss with wire 2, CI run of commit d0c2a3d) and in the wire-2 table below.
 
 ============================================ ======= ======= ======= ========= ======================
 figure                                       tt      ss      ff      ss wire 2 limit

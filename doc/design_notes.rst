@@ -642,3 +642,19 @@ CI
   unit tests 12.3 min instead of 5.3, and the delay lines 15.5 to 17 min
   instead of 12.5. The figures of every row were the same. The 40-minute
   aim is still missed (``ci_time``).
+* **Model long runs failed in CI.** With the delay line of 32 taps, the
+  four-word count window and the new strobe receiver, CI on a clean clone
+  failed after 61.5 min on the model rows: 183 errors and 24 assertion hits
+  at ff, one failed check at ss. The causes and fixes are in Control logic
+  (rescan centre put at code 0 at ff, scan restarts under noise at ss).
+* **Stale fault patch.** The next clean-clone run (d0c2a3d) took 59.8 min
+  and stopped on the faults check: the logic fault's patch no longer applied
+  to the changed margin_scan.sv. It was made again from the present file.
+* **CI time, model bench with six processes.** In that run signoff, which
+  runs eight benches at a time, started the four model benches 20 to 29 min
+  in, after the lanes and delay lines, and the model-moving fault's model
+  bench then ran alone for 12 min with three ngspice processes. With six
+  (three points' transmit, strobe and pin decks side by side) CI on a clean
+  clone took 50.7 min wall and 375 CPU-min (bd10f02), the faults 5.6 min,
+  with every figure the same. The 40-minute aim is still missed
+  (``ci_time``).

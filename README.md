@@ -45,8 +45,9 @@ of that characterisation, and runs the transistor lane with the table, strobe
 delay code and VREF codes that the logic found, at the latency and slicer
 mapping of the logic's alignment, on the supply network (package R and L to
 each slice supply, on-die decap). Figures from the `lane` bench in the
-`signoff run` of `.ci/run` on a clean clone of commit d0c2a3d; the lanes of
-`make wire2` on commit 8530adc gave the same figures.
+`signoff run` of `.ci/run` on a clean clone of commit d0c2a3d; the CI run of
+bd10f02 and the lanes of `make wire2` on commit 8530adc gave the same
+figures.
 
 | figure | tt | ss | ff | ss wire 2 | limit |
 |---|---|---|---|---|---|
@@ -194,40 +195,41 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed in
 
 ## CPU time
 
-Measured in the `.ci/run` of the commit that runs the unit tests beside
-signoff, on a clean clone on this machine (8 cores), with one ngspice thread a
-run. Bench CPU is what each bench printed for its own simulations; it rises when
-more runs share the cores. Every figure of the result tables above came out
-the same in that run and in the run before it, which the tables name.
+Measured in the `.ci/run` of commit bd10f02 on a clean clone with an empty
+HOME on this machine (8 cores), with one ngspice thread a run. Bench CPU is
+what each bench printed for its own simulations; it rises when more runs share
+the cores. The figures of every row were the same as in the run of d0c2a3d,
+which the result tables above quote.
 
 | part | CPU |
 |---|---|
-| `make test`'s unit tests (465 tests), beside signoff | 12.3 min wall |
-| lane, one corner: characterisation at one point | 671 to 695 s |
-| lane, one corner: the transistor lane transient | 612 to 698 s |
-| model, one corner: characterisation at three points | 1,895 to 1,948 s |
-| model, one corner: long run | 128 to 178 s |
-| logic: 28 cases and the reset test, four at a time | 1,071 s |
-| slicer_offset, one corner: 20 seeds | 12.1 to 12.6 min |
-| logic fault (the logic bench on the patched copy) | 115 s wall |
-| `signoff run`, spec check (four lanes, three models, three slicer-offset runs, four delay lines, logic, DAC) | 45.7 min wall |
-| `.ci/run` whole | 48.9 min wall, 326 CPU-min |
+| `make test`'s unit tests (509 tests), beside signoff | 8.0 min wall |
+| lane, one corner: characterisation at one point | 661 to 701 s |
+| lane, one corner: the transistor lane transient | 589 to 785 s |
+| model, one corner: characterisation at three points, six at once | 1,488 to 1,761 s |
+| model, one corner: long run | 66 to 85 s |
+| logic: 28 cases and the reset test, four at a time | 591 s |
+| slicer_offset, one corner: 20 seeds | 8.7 to 9.3 min |
+| `signoff run`, spec check (four lanes, four models, three slicer-offset runs, four delay lines, two live-step runs, logic, DAC) | 44.0 min wall |
+| `signoff run`, faults (three, side by side; the model bench at ss with doubled wire loads the longest) | 5.6 min wall |
+| `.ci/run` whole | 50.7 min wall, 375 CPU-min |
 
 Block benches at tt from `make test` in the same CI run (four at a time, beside
-signoff), as CPU time. rx_dline runs in `signoff run` instead (`delay_line`).
+signoff), as CPU time. rx_dline and rx_dline_live run in `signoff run` instead
+(`delay_line`, `delay_live`).
 
 | bench | CPU |
 |---|---|
-| tx_leg | 1.8 s |
-| tx_clkbuf | 37 s |
-| tx_driver | 35 s |
-| tx_strobe_drv | 15 s |
-| tx_ser4 | 96 s |
-| rx_strobe | 4.4 s |
-| rx_ckgen | 4.0 s |
-| rx_strobe_path | 7.7 s |
-| rx_slicer | 14 s |
-| rx_slicer_offset | 88 s |
-| rx_vref_dac | 127 s |
+| tx_leg | 1.3 s |
+| tx_clkbuf | 26 s |
+| tx_driver | 24 s |
+| tx_strobe_drv | 11 s |
+| tx_ser4 | 67 s |
+| rx_strobe | 2.2 s |
+| rx_ckgen | 2.7 s |
+| rx_strobe_path | 4.1 s |
+| rx_slicer | 9.3 s |
+| rx_slicer_offset | 57 s |
+| rx_vref_dac | 80 s |
 
 CI is over its 40-minute aim (`ci_time` in `signoff/pending`).
