@@ -468,10 +468,9 @@ module margin_scan (
               REPEATS: begin
                 wrong = (!answered_skip[0] && verdict[0] == head[REPEAT + 1])
                         || (!answered_skip[1] && verdict[1] == head[REPEAT + 1]);
+                // REPEAT left as it is takes the same repeat again
                 n[RETRIED] = wrong && !head[RETRIED];
-                if (wrong && !head[RETRIED]) begin
-                  // same repeat again
-                end else if (wrong) begin
+                if (wrong && head[RETRIED]) begin
                   restarted = 1'b1;
                   if (head[RESTARTS +: 2] == 2'd3) begin
                     n[STAGE +: 2] = ENDED;
@@ -482,7 +481,7 @@ module margin_scan (
                     n[RESTARTS +: 2] = head[RESTARTS +: 2] + 2'd1;
                     n[REDUCED] = 1'b0;
                   end
-                end else begin
+                end else if (!wrong) begin
                   n[REPEAT +: 2] = head[REPEAT +: 2] + 2'd1;
                   axis_end = head[REPEAT +: 2] == 2'd3;
                 end
