@@ -657,4 +657,7 @@ CI
   (three points' transmit, strobe and pin decks side by side) CI on a clean
   clone took 50.7 min wall and 375 CPU-min (bd10f02), the faults 5.6 min,
   with every figure the same. The 40-minute aim is still missed
-  (``ci_time``).
+  (``ci_time``). The next clean-clone run (8111f83, one RTL commit that
+  keeps behaviour) took 33.1 min and 240 CPU-min with every figure the same
+  and each deck's CPU about half, so the host's speed varies by more than
+  this change moved CI.

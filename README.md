@@ -214,6 +214,11 @@ which the result tables above quote.
 | `signoff run`, faults (three, side by side; the model bench at ss with doubled wire loads the longest) | 5.6 min wall |
 | `.ci/run` whole | 50.7 min wall, 375 CPU-min |
 
+The clean-clone run of 8111f83 (with `../shared` beside it, the same benches and
+the same figures) took 33.1 min wall and 240 CPU-min, each deck's CPU about
+half of the table's: the host ran faster, so CI time here varies by more than
+the project's changes move it.
+
 Block benches at tt from `make test` in the same CI run (four at a time, beside
 signoff), as CPU time. rx_dline and rx_dline_live run in `signoff run` instead
 (`delay_line`, `delay_live`).
