@@ -40,7 +40,7 @@ synth:
 	flow/synth.sh
 
 solver-synth:
-	tests/rtl/solver_synth.sh
+	flow/synth.sh ds_solver
 
 # LANE AT ONE CORNER
 lane: all

@@ -4,9 +4,11 @@ Logic
 The logic of the byte runs in one clock domain at 1 GHz (one word of eight UI a pin a
 cycle) with a 2 GHz tail in the data path. Every measurement runs on one shared engine,
 the ``probe``. A point of the engine puts a pattern and trial codes on a set of pins,
-waits for the codes to settle, and reduces each pin's decisions to a verdict. Power-up
-trains the nine pins one at a time. Tracking then works on the whole byte inside
-granted idle slots.
+waits for the codes to settle, and reduces each pin's decisions to a verdict. The
+engine and the units built on it (the margin scan, the cursor estimate and the
+solver) exist once and serve one pin at a time. Power-up trains the nine pins in turn.
+Tracking probes the whole byte at once inside granted idle slots, and takes the pins
+in turn for everything else.
 
 Modules
 -------
@@ -27,20 +29,21 @@ Modules
        of each slicer, a PRBS pass per slicer, or an alignment.
    * - ``margin_scan``
      - Searches built from points: alignment, the UI of a 1010 pattern, the 1-D delay
-       scan and the 2-D scan, for any set of pins at once. Scan point records on
-       ``scan_pt``.
+       scan and the 2-D scan, of one pin. Scan point records on ``scan_pt``.
    * - ``cursor_est``
      - Levels of codes 1..6 and the cursors at three phases by VREF searches of slicer
-       E, the offset estimate, and the solver's inputs of one pin.
+       E, the offset estimate, and the solver's inputs, of one pin.
+   * - ``ds_solver``
+     - The direct search of one pin's table, on one adder and one comparator.
    * - ``seq``
      - Power-up sequence with a time-out and a fail code for every step.
    * - ``tracker``
      - Granted slots, the starved flag, probes, re-centres, rescans, the cursor
        refresh and the warm re-solves.
    * - ``pin_bank``
-     - Data codes, trial codes, table, latency and scan width of the nine pins, the data
-       codes shown, and the live codes on ``rx_delay``, ``rx_vref_e`` and
-       ``rx_vref_o``.
+     - Data codes, table, latency and scan width of the nine pins, the trial codes of
+       the pin a unit works on, the data codes shown, and the live codes on
+       ``rx_delay``, ``rx_vref_e`` and ``rx_vref_o``.
    * - ``regs``
      - Register port, settings and counters (``doc/registers.rst``).
 
@@ -149,11 +152,11 @@ latency, so a delay point could otherwise sit in the eye of the next UI. The 101
 is taken before the PRBS point, so the last run of decisions at a point's codes is its
 PRBS run.
 
-All pins of a scan are held in a ring, one entry a pin, and the scan passes over the
-ring after every point. Each pin takes three cycles of a pass: stage A takes the point
-it answered and its verdicts, stage B updates its searchers, and stage C closes the
-searchers and the axis, writes its results and the trial of the pin before, and moves
-the ring on.
+The scan holds the state of its one pin and passes over it after every point. A pass
+takes a cycle to read the pin's codes, one to choose its searchers, then stage A takes
+the point it answered and its verdicts, stage B updates its searchers, stage C closes
+the searchers and the axis and writes its results, and three more cycles choose, make
+and write its next trial.
 
 ``scan_pt`` gives a record for each slicer of every scan point, E then O. Alignment and
 probe points give none.
@@ -203,7 +206,9 @@ and SETTLE + 5 words before its end, because a scan often ends after its slot. A
 that does not finish in one slot takes up the next, and a grant always restarts the
 count at 64.
 
-The tracker works on all followed pins at once:
+Probe rounds work on all followed pins at once. Every other unit serves one pin and
+keeps it, over as many slots as it needs, until it ends; the next pin then takes the
+unit.
 
 #. Probe round: every followed pin is moved half its width less two codes to each side
    of its centre. Each side is a 1010 point, which must show the pin's own UI on both
@@ -213,15 +218,19 @@ The tracker works on all followed pins at once:
    running. A slow drift moves some pin in most rounds, and the refresh must still get
    slots between them to reach the solves.
 #. A pin that fails on both sides is re-centred by a 1-D scan whose edges start from
-   its probes, and owes a 2-D rescan. A pin that moved in the round before has had its
-   eye leave both probes behind, so it moves on instead. A centre that would pass a
-   range end stays there, raises ``fail`` and is held.
-#. Between rounds the cursor refresh goes on one value at a time. After its last
-   value every pin that measured clean is loaded and re-solved from its table in use.
-   A changed table is written at once, takes effect at the next word edge
+   its probes, and owes a 2-D rescan. The pins that failed in one round are re-centred
+   one after another before the next round. A pin that moved in the round before has
+   had its eye leave both probes behind, so it moves on instead. A centre that would
+   pass a range end stays there, raises ``fail`` and is held.
+#. Between rounds the cursor refresh of one pin goes on one value at a time, the pins
+   in turn. A warm search starts from the value that the last pin measured. After its
+   last value the pin, if it measured clean, is loaded and re-solved from its table in
+   use. A changed table is written at once, takes effect at the next word edge
    (``table_swap``) and owes a rescan.
 #. Owed rescans (also owed to every pin after CTRL scan_req) run a point at a time,
-   taking turns with the refresh while a requested rescan is pending.
+   taking turns with the refresh while a requested rescan is pending. The pins take
+   the rescan in turn from the last one scanned, because a pin whose table changes
+   owes another soon.
 
 ``starved`` rises when no grant comes for INTERVAL units of 256 words and falls at the
 next grant. DBI is on only for user data. PRBS, training and tracking bypass it.
@@ -279,7 +288,7 @@ tracking, words of granted slots (every cycle of a re-solve).
      - time-out of the measurement in the cursors
    * - 0x6F
      - solve
-     - time-out, 131,072 cycles
+     - time-out, 524,288 cycles
    * - 0x72, 0x73
      - 2-D scan
      - unstable; VREF eye leaves the ladder on reduced drive too
@@ -303,7 +312,7 @@ tracking, words of granted slots (every cycle of a re-solve).
      - as at power-up; time-out of one value, 4,096 slot words
    * - 0xCF
      - re-solve
-     - time-out, 98,304 cycles
+     - time-out, 196,608 cycles
    * - 0xD2..0xD4, 0xDF
      - rescan
      - as the re-centre; time-out of one point, 4,096 slot words

@@ -16,7 +16,8 @@ case, and any hit makes the binary exit non-zero. Every wait is bounded by a wor
 so a logic that hangs fails its case rather than the run.
 
 The ``logic`` command bench runs every case in a process of its own, four at once, on
-the typical characterisation committed in ``tests/cases/model_tt.params``::
+the typical characterisation committed in ``tests/cases/model_tt.params`` (the
+``powerup_ss`` and ``powerup_ff`` cases on their own corner's file)::
 
     build/venv/bin/python tools/corner.py logic [--jobs 4] [--rtl rtl] [--case NAME]
 
@@ -33,17 +34,19 @@ miss (``LISTED_MISSES`` in ``tools/desmo/logic_bench.py``, each with its reason,
 row of ``signoff/pending``). When it fails it counts in ``listed_misses``, not in
 ``failures``, and the log gives its reason. When it passes the log says so.
 
-=========================== ==================================================================
-figure                      meaning
-=========================== ==================================================================
-``failures``                cases failed, listed misses left out
-``listed_misses``           listed misses that failed
-``cases``                   cases run (28)
-``reset_unknown_outputs``   outputs of ``desmo_host`` unknown after reset (Icarus)
-``solve_cycles_powerup``    largest ``logic.solve_pu_cycles`` of the cases that report it
-``solve_cycles_tracking``   largest ``logic.solve_tr_cycles`` of the cases that report it
-``cases_cpu_s``             CPU seconds of the cases, added over their processes
-=========================== ==================================================================
+============================== ==================================================================
+figure                         meaning
+============================== ==================================================================
+``failures``                   cases failed, listed misses left out
+``listed_misses``              listed misses that failed
+``cases``                      cases run (32)
+``reset_unknown_outputs``      outputs of ``desmo_host`` unknown after reset (Icarus)
+``solve_cycles_powerup``       largest ``logic.solve_pu_cycles`` of the cases that report it
+``solve_cycles_tracking``      largest ``logic.solve_tr_cycles`` of the cases that report it
+``powerup_words_tt``           words to train the byte in ``powerup_tt`` (likewise ``_ss``, ``_ff``)
+``rescan_words_short_slots``   words for a requested rescan of the byte in ``short_slots``
+``cases_cpu_s``                CPU seconds of the cases, added over their processes
+============================== ==================================================================
 
 The bench takes ``build/model/desmo_bench`` when its stamp matches the present sources,
 and otherwise builds a binary of its own into the run folder (``doc/model.rst``). A
@@ -68,7 +71,7 @@ Cases
    * - ``powerup_start_NNN``
      - R1
      - One case for every quarter-UI start code (0, 9, ..., 126), written to START_DELAY
-       before training: training finishes without ``fail`` within 2,000,000 words,
+       before training: training finishes without ``fail`` within 6,000,000 words,
        4,096 words of traffic carry no error on any pin, and every pin's noise-free
        eye is open at its own delay and VREF codes.
    * - ``dead_slicer``
@@ -129,6 +132,19 @@ Cases
      - Power-up at 95 C and the corner's supply, tracking and traffic, a reference
        rescan, then a second rescan with the supply stepped before its first point, at
        half the points of the reference scan (pin 0), or two points before its end.
-       Every pin completes a scan within 1,000,000 words, and the worst wrong verdict of
+       Every pin completes a scan within 8,000,000 words, and the worst wrong verdict of
        the complete scans lies within two steps of the model's true edge. Restarts are
        printed.
+   * - ``short_slots``
+     - G1
+     - Tracking and traffic in which every granted slot is 64 words, the shortest the
+       user may give, so that no PRBS scan point fits in one slot. A requested rescan
+       must complete on every pin within 8,000,000 words, with no code change outside
+       a slot and no error. The words it took are printed.
+   * - ``powerup_tt``, ``powerup_ss``, ``powerup_ff``
+     - G2
+     - Power-up at the first point of the committed characterisation of each corner
+       (``tests/cases/model_tt.params``, ``model_ss.params``, ``model_ff.params``), from
+       the default START_DELAY: training finishes without ``fail`` (so within every
+       step's time-out) and within 5,000,000 words, the 5 ms budget. The words and
+       SOLVE_PU are printed.

@@ -139,10 +139,10 @@ plusarg             meaning
 ``+seed=N``         seed of noise, jitter, traffic and outer neighbours [1]
 ``+quiet``          no noise and no jitter
 ``+verbose``        print assertion hits and wrong scan verdicts (first 50)
-``+train_words=N``  words allowed for power-up [2,000,000]
+``+train_words=N``  words allowed for power-up [6,000,000]
 ``+ramp_words=N``   long: words of the 0 to 95 C ramp [200,000]
 ``+bits=N``         long: checked bits wanted on every pin [2,000,000]
-``+scan_words=N``   long: words allowed for a requested scan [1,000,000]
+``+scan_words=N``   long: words allowed for a requested scan of the byte [8,000,000]
 ``+max_words=N``    long: words allowed for the traffic as a whole [4,000,000]
 ``+eye=FILE``       long: noise-free eye dump [``model_eye.txt``]
 ``+stim=FILE``      compare: stimulus (``tools/desmo/model.py`` ``write_stimulus``); its

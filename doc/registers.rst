@@ -59,12 +59,12 @@ Byte registers
      - SOLVE_PU
      - RO
      - 0
-     - [15:0] solver busy cycles of the last power-up, all pins, divided by 16.
+     - [15:0] solver busy cycles of the last power-up, all pins, divided by 256.
    * - 0x07
      - SOLVE_TR
      - RO
      - 0
-     - [15:0] solver busy cycles of the last nine tracking re-solves, divided by 16.
+     - [15:0] solver busy cycles of the last nine tracking re-solves, divided by 256.
    * - 0x08
      - INTERVAL
      - RW

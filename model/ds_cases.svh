@@ -5,7 +5,7 @@ string  current_case;
 bit     case_failed;
 int     hits_at_start;
 longint solve_pu_cycles = -1, solve_tr_cycles = -1;
-longint case_train_words = 2000000;
+longint case_train_words = 6000000;
 localparam logic [15:0] STATUS_BUSY = 16'h0008, STATUS_WARNING = 16'h0100;
 
 function automatic void check(bit condition, string what);
@@ -34,7 +34,7 @@ endtask
 task automatic case_end();
   logic [15:0] value;
   reg_read(SOLVE_TR, value);
-  if (16 * longint'(value) > solve_tr_cycles) solve_tr_cycles = 16 * longint'(value);
+  if (256 * longint'(value) > solve_tr_cycles) solve_tr_cycles = 256 * longint'(value);
   if (hit_count() != hits_at_start) check(0, $sformatf("%0d assertion hits", hit_count() - hits_at_start));
   $display("case.%s = %s", current_case, case_failed ? "fail" : "pass");
   case_count++;
@@ -119,7 +119,7 @@ task automatic case_powerup(int start_code);
   check(ok, "training did not finish");
   if (ok) begin
     reg_read(SOLVE_PU, value);
-    if (16 * longint'(value) > solve_pu_cycles) solve_pu_cycles = 16 * longint'(value);
+    if (256 * longint'(value) > solve_pu_cycles) solve_pu_cycles = 256 * longint'(value);
     reg_write(CTRL, DBI);
     run_traffic(4096, 0, 1);
     drain_traffic();
@@ -350,6 +350,10 @@ endtask
 // Names are kept in an array: a ?: of string literals of unequal length pads them as packed
 // vectors, which put NULs in the name.
 string scan_step_names[3] = '{"scan_step_start", "scan_step_middle", "scan_step_end"};
+string corner_names[3] = '{"powerup_tt", "powerup_ss", "powerup_ff"};
+
+// A rescan of the byte, requested, with tracking's other work between its points
+localparam longint RESCAN_WORDS = 8000000;
 
 // where: 0 before the first point, 1 at half the points of a reference scan, 2 two points
 // before its end.
@@ -368,15 +372,15 @@ task automatic case_scan_step(int where);
     line_check = 1;
     dbi_on = 1;
     traffic_on = 1;
-    rescan(1000000, TRACK | DBI, ok);
+    rescan(RESCAN_WORDS, TRACK | DBI, ok);
     check(ok, "reference scan did not complete");
     wanted = where == 0 ? 0 : where == 1 ? scans.last_points[0] / 2 : scans.last_points[0] - 2;
     scans.worst_steps = 0;
     fork
-      rescan(1000000, TRACK | DBI, ok);
+      rescan(RESCAN_WORDS, TRACK | DBI, ok);
       begin
         start = word;
-        while (scans.open_points[0] < wanted && word - start < 1000000) @(posedge clk);
+        while (scans.open_points[0] < wanted && word - start < RESCAN_WORDS) @(posedge clk);
         conditions(95.0, params.vdd_step);
       end
     join
@@ -384,6 +388,64 @@ task automatic case_scan_step(int where);
     check(scans.worst_steps <= 2, $sformatf("scan edge %0d steps from the model's eye", scans.worst_steps));
     $display("case.%s.restarts = %0d", current_case, scans.restarts);
     drain_traffic();
+  end
+  case_end();
+endtask
+
+// POWER-UP OF THE BYTE AT A CORNER'S PARAMETERS (G2)
+// The bench runs this case on the committed tt, ss and ff files. The byte must train
+// within the sequencer's time-outs and within 5 ms.
+localparam longint POWERUP_BUDGET_WORDS = 5000000;
+
+task automatic case_powerup_corner(string name);
+  bit ok;
+  longint taken;
+  logic [15:0] value;
+  case_start(name);
+  power_on(params.point_temp[0], params.point_vdd[0]);
+  train(case_train_words, ok, taken);
+  $display("case.%s.train_words = %0d", current_case, taken);
+  check(ok, "training did not finish without fail");
+  if (fail) begin
+    reg_read(FAIL_REG, value);
+    $display("case.%s.fail_code = %0d", current_case, value[7:0]);
+  end
+  check(taken <= POWERUP_BUDGET_WORDS, $sformatf("power-up took %0d words", taken));
+  if (ok) begin
+    reg_read(SOLVE_PU, value);
+    $display("case.%s.solve_pu_cycles = %0d", current_case, 256 * longint'(value));
+    if (256 * longint'(value) > solve_pu_cycles) solve_pu_cycles = 256 * longint'(value);
+  end
+  case_end();
+endtask
+
+// RESCAN OF THE BYTE IN SLOTS OF 64 WORDS (G1)
+// Every granted slot is the shortest the user may give, so no scan point fits in one;
+// each pin's rescan must still complete, with the line clean.
+task automatic case_short_slots();
+  bit ok;
+  longint start;
+  case_start("short_slots");
+  power_on(params.point_temp[0], params.point_vdd[0]);
+  train_case(ok);
+  check(ok, "training did not finish");
+  if (ok) begin
+    reg_write(CTRL, TRACK | DBI);
+    traffic.slot_min = 64;
+    traffic.slot_max = 64;
+    traffic.grants = 1;
+    traffic.gaps = 1;
+    watch_grants = 1;
+    line_check = 1;
+    dbi_on = 1;
+    traffic_on = 1;
+    start = word;
+    rescan(RESCAN_WORDS, TRACK | DBI, ok);
+    check(ok, "a pin's rescan did not complete");
+    $display("case.short_slots.rescan_words = %0d", word - start);
+    drain_traffic();
+    check(changes_outside_grants == 0, $sformatf("%0d code changes outside granted slots", changes_outside_grants));
+    check(total_errors() == 0, $sformatf("%0d errors in traffic", total_errors()));
   end
   case_end();
 endtask
@@ -407,6 +469,9 @@ task automatic run_cases();
   if (selected(wanted, "no_grants")) case_grants("no_grants", 0, 1);
   if (selected(wanted, "dbi")) case_dbi();
   if (selected(wanted, "table_swaps")) case_table_swaps();
+  if (selected(wanted, "short_slots")) case_short_slots();
+  foreach (corner_names[corner])
+    if (selected(wanted, corner_names[corner])) case_powerup_corner(corner_names[corner]);
   foreach (scan_step_names[where])
     if (selected(wanted, scan_step_names[where])) case_scan_step(where);
   if (case_count == 0) $fatal(1, "no case named %s", wanted);

@@ -53,7 +53,7 @@ endfunction
 task automatic run_train();
   bit ok;
   longint taken;
-  longint limit = 2000000;
+  longint limit = 6000000;
   logic [15:0] value;
   int delay;
   void'($value$plusargs("train_words=%d", limit));
@@ -67,7 +67,7 @@ task automatic run_train();
   reg_read(STATUS, value);
   $display("train.level_warning = %0d", value[8]);
   reg_read(SOLVE_PU, value);
-  $display("train.solve_pu_cycles = %0d", 16 * int'(value));
+  $display("train.solve_pu_cycles = %0d", 256 * int'(value));
   if (!ok) failures.push_back("power-up training did not finish");
   read_latencies();
   print_pins("train");
@@ -80,7 +80,7 @@ task automatic run_long();
   bit ok;
   longint taken, start, least;
   longint ramp_words = 200000, bits_wanted = 2000000, max_words = 4000000;
-  longint scan_words = 1000000, train_words = 2000000;
+  longint scan_words = 8000000, train_words = 6000000;
   string eye_file = "model_eye.txt";
   int fd;
   logic [15:0] value;
@@ -110,7 +110,7 @@ task automatic run_long();
   end
   read_latencies();
   reg_read(SOLVE_PU, value);
-  $display("model.solve_pu_cycles = %0d", 16 * int'(value));
+  $display("model.solve_pu_cycles = %0d", 256 * int'(value));
   reg_write(CTRL, running);
   dbi_on = 1;
   line_check = 1;
@@ -189,7 +189,7 @@ task automatic run_long();
     $display("model.swap%0d.vdd = %.4f", k, swap_vdd[k]);
   end
   reg_read(SOLVE_TR, value);
-  $display("model.solve_tr_cycles = %0d", 16 * int'(value));
+  $display("model.solve_tr_cycles = %0d", 256 * int'(value));
   $display("model.eye_dump = %s", eye_file);
 endtask
 

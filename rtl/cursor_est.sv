@@ -1,4 +1,4 @@
-// Code levels and cursors of the byte's pins from VREF searches of slicer E, kept per pin, and one pin's solver inputs.
+// Code levels and cursors of one pin at a time from VREF searches of slicer E, and its solver inputs.
 module cursor_est (
   input  logic        clk,
   input  logic        rst_n,
@@ -8,7 +8,7 @@ module cursor_est (
   // MEASUREMENT
   input  logic        start,
   input  logic        warm,                           // search near each kept value, else the whole ladder
-  input  logic [8:0]  pins_in,
+  input  logic [8:0]  pins_in,                        // one pin
   input  logic        single,                         // stop after each value until resume
   input  logic        resume,
   input  logic [4:0]  quarter,                        // delay codes per quarter UI
@@ -24,7 +24,6 @@ module cursor_est (
 
   // SOLVER INPUTS OF ONE PIN
   input  logic        load,
-  input  logic [3:0]  load_pin,
   output logic        loaded,
   output logic [95:0] cursors,                        // p[ph][k] at [8 (4 ph + k + 1) +: 8]
   output logic [95:0] levels,                         // L[c] at [12 c +: 12], eighths of a code
@@ -45,12 +44,12 @@ module cursor_est (
   input  logic [8:0]  majority,
 
   // PIN BANK
-  input  logic [62:0] trial_vref_e,
+  input  logic [6:0]  trial_vref_e,                   // of the unit's pin
   output logic [8:0]  search_write,
-  output logic [62:0] search_vref_e);
+  output logic [6:0]  search_vref_e);
 
   localparam int PINS = 9;
-  localparam int VALUES = 20;                         // kept a pin
+  localparam int VALUES = 20;                         // kept of the last pin measured
   localparam int LAST_ENTRY = 22;
   localparam logic [1:0] MAJ = 2'd0, MAJ_SLOT = 2'd1;
   localparam logic [2:0] RUN = 3'd0, PULSE = 3'd1;
@@ -87,8 +86,9 @@ module cursor_est (
     end
   end
 
-  // Pins that take part in this entry, and the tap each sees. They are registered, and
-  // BEGIN waits for the cycle in which they belong to the present entry.
+  // Whether the pin takes part in this entry, from the tap it sees. It is registered, and
+  // BEGIN waits for the cycle in which it belongs to the present entry.
+  logic [3:0] pin;
   logic [8:0] valid;
   logic [4:0] valid_entry;
   logic       ready;
@@ -98,23 +98,22 @@ module cursor_est (
       valid <= '0;
       valid_entry <= 5'h1f;
     end else begin
-      for (int p = 0; p < PINS; p++) begin
-        logic signed [3:0] tap;
-        tap = $signed(arg) + $signed({3'b000, latencies[4 * p]});
-        valid[p] <= !is_pulse || (tap >= -4'sd1 && tap <= 4'sd2);
-      end
+      logic signed [3:0] tap;
+      tap = $signed(arg) + $signed({3'b000, latencies[4 * pin]});
+      valid <= {PINS{!is_pulse || (tap >= -4'sd1 && tap <= 4'sd2)}};
       valid_entry <= entry;
     end
 
   assign ready = valid_entry == entry;
 
   // KEPT VALUES
-  // A chain of twenty values a pin in program order: the tail is the value of the same
-  // entry one measurement ago, the start of a warm search.
-  logic [7 * VALUES - 1:0] chain [PINS];
-  logic [6:0] tail [PINS];
-  always_comb
-    for (int p = 0; p < PINS; p++) tail[p] = chain[p][7 * VALUES - 1 -: 7];
+  // A chain of twenty values in program order: the tail is the value of the same entry
+  // in the last measurement, the start of a warm search. The pins take turns, so a warm
+  // search starts from the last pin's value, and a value more than eight codes away is
+  // searched again over the whole ladder.
+  logic [7 * VALUES - 1:0] chain;
+  logic [6:0] tail;
+  assign tail = chain[7 * VALUES - 1 -: 7];
 
   // SEARCH
   // A warm search brackets 16 codes around the kept value and takes four steps; a result
@@ -127,6 +126,13 @@ module cursor_est (
   logic       warm_mode, full_round;
   logic [5:0] move;                                   // next step, one-hot, 0 after the last
 
+  function automatic logic [3:0] index_of(input logic [8:0] one_hot);
+    logic [3:0] n;
+    n = '0;
+    for (int p = 8; p >= 0; p--) if (one_hot[p]) n = 4'(p);
+    return n;
+  endfunction
+
   function automatic logic [2:0] bit_length(input logic [5:0] value);
     logic [2:0] n;
     n = 3'd0;
@@ -138,15 +144,18 @@ module cursor_est (
   logic       starting;                               // BEGIN, or a round over the whole ladder
   logic [8:0] round_pins;
 
-  always_comb
-    for (int p = 0; p < PINS; p++) begin
-      logic [6:0] t, kept;
-      t = trial_vref_e[7 * p +: 7];
-      kept = tail[p] < 7'd8 ? 7'd8 : tail[p] > 7'd120 ? 7'd120 : tail[p];
-      if (starting) search_vref_e[7 * p +: 7] = state == BEGIN && warm_mode ? kept : 7'd64;
-      else if (move == 6'd0) search_vref_e[7 * p +: 7] = majority[p] ? t : t - 7'd1;
-      else search_vref_e[7 * p +: 7] = majority[p] ? t + {1'b0, move} : t - {1'b0, move};
-    end
+  logic [6:0] search_trial;
+
+  always_comb begin
+    logic [6:0] t, kept;
+    t = trial_vref_e;
+    kept = tail < 7'd8 ? 7'd8 : tail > 7'd120 ? 7'd120 : tail;
+    if (starting) search_trial = state == BEGIN && warm_mode ? kept : 7'd64;
+    else if (move == 6'd0) search_trial = majority[pin] ? t : t - 7'd1;
+    else search_trial = majority[pin] ? t + {1'b0, move} : t - {1'b0, move};
+  end
+
+  assign search_vref_e = search_trial;
 
   assign search_write = starting ? round_pins : state == STEP && point_done ? active : 9'd0;
 
@@ -160,9 +169,8 @@ module cursor_est (
   assign failing = entry == 5'd0 || entry == 5'd5 ? 9'd0 : clipped;
   always_comb begin
     logic [1:0] tap;
-    first_failing = '0;
-    for (int p = PINS - 1; p >= 0; p--) if (failing[p]) first_failing = 4'(p);
-    tap = 2'(arg + {3'b000, latencies[4 * first_failing]} + 4'd1);
+    first_failing = pin;
+    tap = 2'(arg + {3'b000, latencies[4 * pin]} + 4'd1);
     entry_code = is_base ? {6'b010111, phase} : is_pulse ? {4'b0101, phase, tap} : {5'b01000, 3'(entry + 5'd1)};
   end
 
@@ -170,6 +178,7 @@ module cursor_est (
     if (!rst_n || abort) begin
       state <= IDLE;
       pins <= '0;
+      pin <= '0;
       active <= '0;
       all_one <= '0;
       all_zero <= '0;
@@ -189,6 +198,7 @@ module cursor_est (
         IDLE:
           if (start) begin
             pins <= pins_in;
+            pin <= index_of(pins_in);
             warm_mode <= warm;
             entry <= '0;
             failed_pins <= '0;
@@ -272,12 +282,11 @@ module cursor_est (
   logic       rotating;
 
   always_ff @(posedge clk)
-    for (int p = 0; p < PINS; p++)
-      if (state == STORE && pins[p] && valid[p]) chain[p] <= {chain[p][7 * VALUES - 8:0], trial_vref_e[7 * p +: 7]};
-      else if (rotating && load_pin == 4'(p)) chain[p] <= {chain[p][7 * VALUES - 8:0], tail[p]};
+    if (state == STORE && (pins & valid) != 9'd0) chain <= {chain[7 * VALUES - 8:0], trial_vref_e};
+    else if (rotating) chain <= {chain[7 * VALUES - 8:0], tail};
 
   // LOAD
-  // The pin's chain turns once, its values passing the tail in program order into the
+  // The chain of the pin measured last turns once, its values passing the tail in program order into the
   // solver's inputs; then floor(4 S / 3) by a serial division and the mended outer levels.
   localparam logic [1:0] FREE = 2'd0, TURN = 2'd1, DIVIDE = 2'd2, MEND = 2'd3;
   logic [1:0]  load_state;
@@ -290,10 +299,7 @@ module cursor_est (
   logic [2:0]  partial;
   logic        quotient_bit;
 
-  always_comb begin
-    value = '0;
-    for (int p = 0; p < PINS; p++) value = value | ({7{load_pin == 4'(p)}} & tail[p]);
-  end
+  assign value = tail;
 
   assign rotating = load_state == TURN;
   assign partial = {remainder, middle[11]};

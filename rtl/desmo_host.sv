@@ -82,7 +82,8 @@ module desmo_host (
   logic        engage, test_on, windowed;
   logic [6:0]  idle_left;
   logic [23:0] codes_even, codes_odd;
-  logic [62:0] trial_vref_e, data_vref_e;
+  logic [62:0] data_vref_e;
+  logic [6:0]  trial_vref_e;
   logic [35:0] latencies;
   logic [215:0] tables;
   logic [1:0]  live_mode;
@@ -239,26 +240,22 @@ module desmo_host (
   logic        cursor_warning, load_start, loaded;
   logic [8:0]  measure_failed, search_write;
   logic [7:0]  measure_code;
-  logic [3:0]  measure_pin, solve_pin, load_pin;
+  logic [3:0]  measure_pin, solve_pin;
   logic [95:0] cursors, levels;
   logic [6:0]  vref_mid;
-  logic [62:0] search_vref_e;
+  logic [6:0]  search_vref_e;
+  logic [8:0]  track_measure_pins;
   logic        seq_measure, seq_load, track_measure, track_load;
 
   assign measure_start = seq_measure || track_measure;
   assign load_start = seq_load || track_load;
-  // The pin to load is steady from its load request on, so it is taken a cycle late.
-  always_ff @(posedge clk)
-    if (!rst_n) load_pin <= '0;
-    else load_pin <= training ? seq_pin : solve_pin;
-
   cursor_est estimate (
     .clk, .rst_n, .abort(seq_abort || train), .suspend(track_abort),
-    .start(measure_start), .warm(tracking), .pins_in(training ? 9'd1 << seq_pin : following),
+    .start(measure_start), .warm(tracking), .pins_in(training ? 9'd1 << seq_pin : track_measure_pins),
     .single(tracking), .resume(measure_resume), .quarter, .latencies,
     .busy(measure_busy), .holding(measure_holding), .done(measure_done), .failed_pins(measure_failed),
     .fail_code(measure_code), .fail_pin(measure_pin), .warning(cursor_warning), .on_cursors,
-    .load(load_start), .load_pin, .loaded, .cursors, .levels, .vref_mid,
+    .load(load_start), .loaded, .cursors, .levels, .vref_mid,
     .point_start(cursor_point), .point_kind(cursor_kind), .point_pattern(cursor_pattern),
     .point_arg(cursor_arg), .point_pins(cursor_point_pins), .point_jump(cursor_jump), .point_step(cursor_step),
     .engage(cursor_engage), .unit_pins(cursor_unit), .phase_offset,
@@ -270,16 +267,20 @@ module desmo_host (
   logic [2:0]  seq_scan_mode;
   logic [6:0]  seq_reach, seq_delay_value;
   logic [7:0]  seq_fail_code;
-  logic [17:0] timer;
+  logic [19:0] timer;
 
+  // two counters, so that no carry ripples through all twenty bits in a cycle
   always_ff @(posedge clk)
     if (!rst_n || seq_timer_clear) timer <= '0;
-    else if (training && timer != 18'h3ffff) timer <= timer + 18'd1;
+    else if (training && timer != 20'hfffff) begin
+      timer[11:0] <= timer[11:0] + 12'd1;
+      if (timer[11:0] == 12'hfff) timer[19:12] <= timer[19:12] + 8'd1;
+    end
 
   seq sequencer (
     .clk, .rst_n, .train, .quarter_ui,
     .active(training), .trained, .step(seq_step), .pin(seq_pin), .quarter, .abort(seq_abort),
-    .timer(timer[17:12]), .timer_clear(seq_timer_clear),
+    .timer(timer[19:12]), .timer_clear(seq_timer_clear),
     .scan_start(seq_scan_start), .scan_mode(seq_scan_mode), .scan_reach(seq_reach),
     .scan_reach_width(seq_reach_width), .align_here,
     .scan_done, .scan_failed(scan_failed != 9'd0), .scan_reason, .low_edge, .high_edge, .low_clipped,
@@ -314,7 +315,7 @@ module desmo_host (
     .low_failed, .high_failed, .nudge_up, .nudge_down, .at_top, .at_bottom,
     .scan_start(track_scan_start), .scan_mode(track_scan_mode), .scan_pins(track_scan_pins), .scan_pause,
     .scan_resume, .scan_cancel, .scan_ready, .scan_held, .scan_done, .scan_failed, .scan_reason, .scan_clipped,
-    .measure_start(track_measure), .measure_resume, .measure_busy, .measure_holding, .measure_done,
+    .measure_start(track_measure), .measure_pins(track_measure_pins), .measure_resume, .measure_busy, .measure_holding, .measure_done,
     .measure_failed, .measure_code, .measure_pin, .load_start(track_load), .solve_pin, .loaded,
     .solve_start(track_solve_start), .solve_done(solver_done), .pin_table,
     .new_table(solved_table), .write_table(track_write_table),

@@ -1,4 +1,4 @@
-// Edge searches of the byte on the shared engine: alignment, the UI of a 1010 pattern, and 1-D and 2-D margin scans.
+// Edge searches of one pin at a time on the shared engine: alignment, the UI of a 1010 pattern, and 1-D and 2-D margin scans.
 module margin_scan (
   input  logic        clk,
   input  logic        rst_n,
@@ -8,7 +8,7 @@ module margin_scan (
   // OPERATION
   input  logic        start,
   input  logic [2:0]  mode_in,
-  input  logic [8:0]  pins_in,
+  input  logic [8:0]  pins_in,                        // one pin
   input  logic [4:0]  step_in,                        // delay codes of a step out, and of the alignment
   input  logic [6:0]  reach_in,                       // first step out, plus half the pin's width when asked
   input  logic        reach_width,
@@ -77,7 +77,6 @@ module margin_scan (
   output logic        point_valid,
   output logic [31:0] point);
 
-  localparam int PINS = 9;
   localparam logic [2:0] ALIGN_MODE = 3'd0, UI_MODE = 3'd1, LINE_MODE = 3'd2, FULL_MODE = 3'd3;
   localparam logic [1:0] MAJ = 2'd0, PRBS = 2'd2, ALIGN = 2'd3;
   localparam logic [2:0] SQUARE = 3'd2, ALT = 3'd3, PRBS_REDUCED = 3'd5;
@@ -106,15 +105,31 @@ module margin_scan (
     return f;
   endfunction
 
+  function automatic logic [3:0] index_of(input logic [8:0] one_hot);
+    logic [3:0] n;
+    n = '0;
+    for (int p = 8; p >= 0; p--) if (one_hot[p]) n = 4'(p);
+    return n;
+  endfunction
+
   function automatic logic [6:0] middle(input logic [6:0] a, input logic [6:0] b);
     return 7'(({1'b0, a} + {1'b0, b}) >> 1);
   endfunction
 
+  // a is b + 1 when a ^ b is a mask of the low bits whose top bit alone is set in a. No
+  // carry chain, which the platform would map to full-adder cells.
+  function automatic logic one_above(input logic [6:0] a, input logic [6:0] b);
+    logic [6:0] x;
+    logic       mask;
+    x = a ^ b;
+    mask = x[0];
+    for (int i = 1; i < 7; i++) mask = mask && (!x[i] || x[i - 1]);
+    return mask && (a & x) == (x & ~(x >> 1));
+  endfunction
+
   // a and b at most one code apart
   function automatic logic adjacent(input logic [6:0] a, input logic [6:0] b);
-    logic [7:0] difference;
-    difference = {1'b0, a} - {1'b0, b};
-    return difference == 8'd0 || difference == 8'd1 || difference == 8'hff;
+    return a == b || one_above(a, b) || one_above(b, a);
   endfunction
 
   // base moved by up or down, held at the range ends
@@ -152,8 +167,9 @@ module margin_scan (
   logic [6:0] reach;
   logic       use_width, seeded;
   logic [1:0] pass_kind;
-  logic [3:0] pass_pin;                               // pin in stages A and B, 9 for the last trial, 10 the end
-  logic       pass_b, pass_c, prefetch;
+  logic [3:0] pin;
+  logic [1:0] pass_pin;                               // 0 the pin in stages A to C, 1 its trial, 2 the end
+  logic       pass_b, pass_c, prefetch, prefetched;
   logic       pause_wanted, issued;
   logic [5:0] scan_id;
   logic       recording;
@@ -163,32 +179,39 @@ module margin_scan (
   assign ready = state == IDLE;
   assign held = state == HOLD;
 
-  // RING
-  // The pin in hand is at the head; stage C puts its new state at the tail, so the ring is
-  // home again after nine pins.
-  logic [ENTRY-1:0] ring [PINS];
+  // SCAN STATE
+  // Stage C commits the pin's new state, and the next pass stage writes its trial from it.
+  logic [ENTRY-1:0] entry;
   logic [ENTRY-1:0] head, tail, updated, tail_marked;
-  assign head = ring[0];
-  assign tail = ring[PINS-1];
+  assign head = entry;
+  assign tail = entry;
 
   // DATA CODES
-  // Read a cycle ahead: data is the pin of stages A to C, last the pin whose trial stage C
-  // writes, with a VREF centre found in its update. Pass pin 9 only writes pin 8's trial.
+  // Read a cycle ahead: data is the pin's in stages A to C, last the codes its trial is
+  // made from, with a VREF centre found in its update.
   logic [26:0] data;
+  logic [7:0]  reach_now;                             // of the pin in data
+  assign reach_now = {1'b0, reach} + (use_width ? {2'b0, data[26:21]} : 8'd0);
   logic [20:0] last;
-  logic [7:0]  reach_data, reach_last;                // first step out of each, with half its width
+  logic [7:0]  reach_last;                            // first step out of the trial's pin, with half its width
   logic [7:0]  data_high, data_low;                   // data delay plus and less two codes
   logic        last_vref;
   logic        late;                                  // the trial of the tail, not of the head
   logic        in_pass, trial_stage, write_stage, stage_b, commit;
   logic [3:0]  written_pin;
 
-  assign in_pass = state == PASS && !prefetch;
-  assign trial_stage = in_pass && pass_b && pass_pin != 4'd0;
-  assign write_stage = in_pass && pass_c && pass_pin != 4'd0;
-  assign stage_b = in_pass && pass_b && pass_pin != 4'd9;
-  assign commit = in_pass && pass_c && pass_pin != 4'd9;
-  assign written_pin = pass_pin - 4'd1;
+  // The pass waits a cycle after the prefetch, in which the head's trial is chosen from
+  // its data codes.
+  always_ff @(posedge clk)
+    if (!rst_n) prefetched <= 1'b0;
+    else prefetched <= prefetch;
+
+  assign in_pass = state == PASS && !prefetch && !prefetched;
+  assign trial_stage = in_pass && pass_b && pass_pin != 2'd0;
+  assign write_stage = in_pass && pass_c && pass_pin != 2'd0;
+  assign stage_b = in_pass && pass_b && pass_pin == 2'd0;
+  assign commit = in_pass && pass_c && pass_pin == 2'd0;
+  assign written_pin = pin;
 
   always_ff @(posedge clk)
     if (!rst_n) late <= 1'b0;
@@ -198,22 +221,19 @@ module margin_scan (
   // One circuit gives the point a pin answered (stage A, at the head) and the next point
   // of the pin updated a stage before (stage B, at the tail). It is split over two cycles
   // to meet the clock at the slow corner. The cycle before picks the side, its two
-  // searchers and the step out from the state the trial will see, which is the tail before
-  // stage B and otherwise the head (ring[1] while the ring turns). The trial's own cycle
-  // does the sums. The head's first step out loads with its data codes, so that one is
-  // taken from reach_data in the trial's cycle.
+  // searchers and the step out from the state the trial will see. The trial's own cycle
+  // does the sums.
   logic [SEARCHER-1:0] chosen [2];                    // searchers of the side, slicer E then O
   logic [1:0]          chosen_stage;
   logic                chosen_live, chosen_axis, chosen_side, chosen_outside;
   logic [7:0]          chosen_step;                   // step out of an untested delay edge
-  logic                chosen_reach;                  // the head's first step, reach_data
 
   always_ff @(posedge clk) begin
     logic [ENTRY-1:0] s;
     logic [3:0]       finished;
     logic             side, before_tail;
     before_tail = in_pass && !pass_b && !pass_c;
-    s = before_tail ? tail : commit ? ring[1] : head;
+    s = before_tail ? tail : head;
     finished = flags(s, FINISHED);
     side = 1'b0;
     if (s[PART] && s[STAGE +: 2] == SEARCH)
@@ -223,8 +243,7 @@ module margin_scan (
     chosen_stage <= s[STAGE +: 2];
     chosen_live <= s[PART];
     chosen_axis <= s[AXIS];
-    chosen_step <= s[FIRST] ? reach_last : {3'd0, step};
-    chosen_reach <= s[FIRST] && !before_tail;
+    chosen_step <= !s[FIRST] ? {3'd0, step} : before_tail ? reach_last : reach_now;
     chosen_side <= side;
     chosen_outside <= s[REPEAT + 1];
   end
@@ -263,7 +282,7 @@ module margin_scan (
             t[k] = chosen[k][TESTED] ? middle(inner[k], outer[k]) : {7{chosen_side}};
           end
           if (!chosen_axis && !chosen[0][TESTED]) begin
-            stepped = moved_code(outer[0], chosen_side, chosen_reach ? reach_data : chosen_step);
+            stepped = moved_code(outer[0], chosen_side, chosen_step);
             t[0] = stepped[6:0];
             code_saturated = stepped[7];
           end
@@ -325,14 +344,14 @@ module margin_scan (
   logic pin_majority_o, verdict_e;
 
   always_ff @(posedge clk)
-    if (in_pass && !pass_b && !pass_c && pass_pin < 4'd9) begin
-      pin_pass_e <= pass_e[pass_pin];
-      pin_pass_o <= pass_o[pass_pin];
-      pin_majority <= majority[pass_pin];
-      pin_majority_o <= majority_o[pass_pin];
-      verdict_e <= head[AXIS] ? pass_e[pass_pin]
-                   : (mode == UI_MODE || (pass_e[pass_pin] && pass_o[pass_pin])) && majority[pass_pin] == head[REFERENCE]
-                     && (mode == UI_MODE || majority_o[pass_pin] != head[REFERENCE]);
+    if (in_pass && !pass_b && !pass_c && pass_pin == 2'd0) begin
+      pin_pass_e <= pass_e[pin];
+      pin_pass_o <= pass_o[pin];
+      pin_majority <= majority[pin];
+      pin_majority_o <= majority_o[pin];
+      verdict_e <= head[AXIS] ? pass_e[pin]
+                   : (mode == UI_MODE || (pass_e[pin] && pass_o[pin])) && majority[pin] == head[REFERENCE]
+                     && (mode == UI_MODE || majority_o[pin] != head[REFERENCE]);
     end
 
   // The PRBS check passes at any latency, so a delay point that passes may sit in the eye
@@ -404,7 +423,7 @@ module margin_scan (
     case (pass_kind)
       INIT: begin
         n = start_axis(head, mode == FULL_MODE, data[20:0]);
-        n[PART] = pins[pass_pin];
+        n[PART] = 1'b1;
         n[STAGE +: 2] = CENTRE;
         n[REDUCED] = 1'b0;
         n[RESTARTS +: 2] = '0;
@@ -415,7 +434,7 @@ module margin_scan (
         if (seeded && mode == LINE_MODE) begin
           for (int k = 0; k < 2; k++) begin
             probe = moved_code(data[6:0], k == 1, half > 7'd2 ? {1'b0, half - 7'd2} : 8'd0);
-            probe_failed = k == 0 ? probe_low_failed[pass_pin] : probe_high_failed[pass_pin];
+            probe_failed = k == 0 ? probe_low_failed[pin] : probe_high_failed[pin];
             if (probe_failed) n[SEARCHERS + SEARCHER * k + 7 +: 8] = {1'b1, probe[6:0]};
             else n[SEARCHERS + SEARCHER * k +: 14] = {probe[6:0], probe[6:0]};
             unused_probe_end[k] = probe[7];
@@ -517,11 +536,14 @@ module margin_scan (
     answered[0] = head[AXIS] ? answered_vref_e : answered_delay;
     answered[1] = answered_vref_o;
     searching = pass_kind == UPDATE && in_scan && head[PENDING] && head[STAGE +: 2] == SEARCH;
+    // both ends are compared and the verdict picks one, which keeps it off the subtractors
     for (int k = 0; k < 2; k++) begin
       logic [1:0] i;
+      logic       to_outer, to_inner;
       i = {k[0], answered_side};
-      closed_answered[k] = adjacent(answered[k], (k == 0 ? verdict_e : pin_pass_o) ? outer_of(head, int'(i))
-                                                                                   : inner_of(head, int'(i)));
+      to_outer = adjacent(answered[k], outer_of(head, int'(i)));
+      to_inner = adjacent(answered[k], inner_of(head, int'(i)));
+      closed_answered[k] = (k == 0 ? verdict_e : pin_pass_o) ? to_outer : to_inner;
     end
     for (int i = 0; i < 4; i++)
       closed[i] = searching && answered_busy[i / 2] && answered_side == i[0] ? closed_answered[i / 2]
@@ -601,18 +623,14 @@ module margin_scan (
   end
 
   always_ff @(posedge clk)
-    if (commit) begin
-      for (int i = 0; i < PINS - 2; i++) ring[i] <= ring[i + 1];
-      ring[PINS-2] <= tail_marked;
-      ring[PINS-1] <= committed;
-    end else if (write_stage) ring[PINS-1] <= tail_marked;
+    if (commit) entry <= committed;
+    else if (write_stage) entry <= tail_marked;
 
   always_ff @(posedge clk)
     if (!rst_n) begin
       data <= '0;
       last <= '0;
       last_vref <= 1'b0;
-      reach_data <= '0;
       reach_last <= '0;
       data_high <= '0;
       data_low <= '0;
@@ -620,16 +638,14 @@ module margin_scan (
       data <= read_record;
       data_high <= {1'b0, read_record[6:0]} + 8'd2;
       data_low <= read_record[6:1] == 6'd0 ? 8'd0 : {1'b0, read_record[6:0]} - 8'd2;
-      reach_data <= {1'b0, reach} + (use_width ? {2'b0, read_record[26:21]} : 8'd0);
-      reach_last <= reach_data;
+      reach_last <= reach_now;
       last <= vref_found_q && commit ? {found_vref_o, found_vref_e, data[6:0]} : data[20:0];
       last_vref <= commit && ((vref_found_q && pass_kind == UPDATE) || (mode == FULL_MODE && head[AXIS]));
     end
 
   always_comb
-    if (state != PASS) read_pin = sel;
-    else if (prefetch) read_pin = 4'd0;
-    else read_pin = pass_pin + 4'd1;
+    if (state == IDLE || state == ALIGNING) read_pin = sel;
+    else read_pin = pin;
 
   // WRITES
   // Stage C writes the trial of the pin before. The results of the pin in hand are taken
@@ -688,7 +704,7 @@ module margin_scan (
       d_at_end <= centre_at_end;
       d_low_clip <= committed[SEARCHERS + CLIPPED_FLAG];
       d_high_clip <= committed[SEARCHERS + SEARCHER + CLIPPED_FLAG];
-      d_pin <= pass_pin;
+      d_pin <= pin;
       d_reason <= reason_q;
       d_centre <= centre_new;
       d_vref_e <= found_vref_e;
@@ -728,9 +744,9 @@ module margin_scan (
       if (write_stage) begin
         logic taking;
         taking = has_point_q && tail[PART] && tail[STAGE +: 2] != ENDED;
-        next_pins[written_pin] <= taking;
-        next_direct[written_pin] <= taking && tail[AXIS] && tail[REDUCED];
-        next_ui[written_pin] <= taking && !tail[AXIS] && tail[STAGE +: 2] != CENTRE && mode != UI_MODE;
+        next_pins <= taking ? pins : 9'd0;
+        next_direct <= taking && tail[AXIS] && tail[REDUCED] ? pins : 9'd0;
+        next_ui <= taking && !tail[AXIS] && tail[STAGE +: 2] != CENTRE && mode != UI_MODE ? pins : 9'd0;
         if (taking) next_any <= 1'b1;
         if (taking && tail[AXIS] && tail[STAGE +: 2] != CENTRE) next_vref <= 1'b1;
         if (taking && tail[STAGE +: 2] == CENTRE) next_centre <= 1'b1;
@@ -805,7 +821,7 @@ module margin_scan (
       d_point <= '0;
     end else begin
       d_record <= record_b;
-      d_point <= {restarted_q, ended_complete, scan_id, pass_pin, 1'b1, head[AXIS], !scan_point || record_o,
+      d_point <= {restarted_q, ended_complete, scan_id, pin, 1'b1, head[AXIS], !scan_point || record_o,
                   scan_point ? answered_delay : data[6:0], scan_point ? answered_vref_o : data[20:14],
                   head[REDUCED], 2'b00};
     end
@@ -817,7 +833,7 @@ module margin_scan (
     end else begin
       point_valid <= record_a || d_record;
       if (record_a)
-        point <= {pass_kind == VOID, 1'b0, scan_id, pass_pin, 1'b0, head[AXIS], record_e, answered_delay,
+        point <= {pass_kind == VOID, 1'b0, scan_id, pin, 1'b0, head[AXIS], record_e, answered_delay,
                   answered_vref_e, head[REDUCED], 2'b00};
       else if (d_record) point <= d_point;
     end
@@ -828,12 +844,13 @@ module margin_scan (
       state <= IDLE;
       mode <= '0;
       pins <= '0;
+      pin <= '0;
       step <= '0;
       reach <= '0;
       use_width <= 1'b0;
       seeded <= 1'b0;
       pass_kind <= INIT;
-      pass_pin <= '0;
+      pass_pin <= 2'd0;
       pass_b <= 1'b0;
       pass_c <= 1'b0;
       prefetch <= 1'b0;
@@ -860,7 +877,7 @@ module margin_scan (
           state <= PASS;
           pass_kind <= VOID;
           prefetch <= 1'b1;
-          pass_pin <= '0;
+          pass_pin <= 2'd0;
           pass_b <= 1'b0;
           pass_c <= 1'b0;
         end else if (state != PASS || pass_kind != VOID) state <= IDLE;
@@ -870,6 +887,7 @@ module margin_scan (
             if (start) begin
               mode <= mode_in;
               pins <= mode_in == ALIGN_MODE ? 9'd1 << sel : pins_in;
+              pin <= mode_in == ALIGN_MODE ? sel : index_of(pins_in);
               step <= step_in;
               reach <= reach_in;
               use_width <= reach_width;
@@ -888,7 +906,7 @@ module margin_scan (
                 state <= PASS;
                 pass_kind <= INIT;
                 prefetch <= 1'b1;
-                pass_pin <= '0;
+                pass_pin <= 2'd0;
                 pass_b <= 1'b0;
                 pass_c <= 1'b0;
               end
@@ -908,10 +926,10 @@ module margin_scan (
               end
             end
 
-          // Each pin takes stages A, B and C; pass pin 9 writes pin 8's trial and pin 10 ends the pass.
+          // The pin takes stages A, B and C, then its trial is written, then the pass ends.
           PASS:
-            if (!prefetch) begin
-              if (pass_pin == 4'd10) begin
+            if (!prefetch && !prefetched) begin
+              if (pass_pin == 2'd2) begin
                 if (pass_kind == VOID || (!next_any && all_ended)) state <= FINISH;
                 else if (pass_kind == UPDATE && pause_wanted) state <= HOLD;
                 else if (next_any) state <= next_ui != 9'd0 ? UI_CHECK : POINT;
@@ -919,7 +937,7 @@ module margin_scan (
                   // a pass with no point moves skipped repeats on
                   pass_kind <= UPDATE;
                   prefetch <= 1'b1;
-                  pass_pin <= '0;
+                  pass_pin <= 2'd0;
                 end
               end else begin
                 if (pass_b) begin
@@ -927,7 +945,7 @@ module margin_scan (
                   pass_c <= 1'b1;
                 end else if (pass_c) begin
                   pass_c <= 1'b0;
-                  pass_pin <= pass_pin + 4'd1;
+                  pass_pin <= pass_pin + 2'd1;
                 end else pass_b <= 1'b1;
               end
             end
@@ -940,7 +958,7 @@ module margin_scan (
               state <= PASS;
               pass_kind <= UPDATE;
               prefetch <= 1'b1;
-              pass_pin <= '0;
+              pass_pin <= 2'd0;
               pass_b <= 1'b0;
               pass_c <= 1'b0;
             end
@@ -951,7 +969,7 @@ module margin_scan (
               state <= PASS;
               pass_kind <= cancel ? VOID : TRIALS;
               prefetch <= 1'b1;
-              pass_pin <= '0;
+              pass_pin <= 2'd0;
               pass_b <= 1'b0;
               pass_c <= 1'b0;
             end

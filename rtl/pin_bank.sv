@@ -36,14 +36,14 @@ module pin_bank (
   input  logic [3:0]   table_pin,
   input  logic [23:0]  table_in,
 
-  // TRIALS, one pin a cycle, or VREF E of every pin at once
+  // TRIALS of the unit's pin
   input  logic         write_trial,
   input  logic [3:0]   trial_pin,
   input  logic [6:0]   trial_delay_in,
   input  logic [6:0]   trial_vref_e_in,
   input  logic [6:0]   trial_vref_o_in,
   input  logic [8:0]   search_write,
-  input  logic [62:0]  search_vref_e,
+  input  logic [6:0]   search_vref_e,
 
   // PINS
   output logic [62:0]  delay,                          // live codes
@@ -51,7 +51,7 @@ module pin_bank (
   output logic [62:0]  vref_o,
   output logic [215:0] tables,
   output logic [35:0]  latencies,
-  output logic [62:0]  trial_vref_e,
+  output logic [6:0]   trial_vref_e,                   // of the unit's pin
   output logic [62:0]  data_vref_e,
   output logic         vref_moved,                     // a live VREF moved at the last edge
   output logic [2:0]   vref_move,                      // bit length of the largest such move, a cycle later
@@ -66,7 +66,9 @@ module pin_bank (
   localparam logic [23:0] TWO_LEVEL = {12'o7777, 12'o0000};
   localparam logic [1:0] TRIAL = 2'd0, SEARCH = 2'd1, PROBE_LOW = 2'd2, PROBE_HIGH = 2'd3;
 
-  logic [62:0] data_delay, data_vref_o, trial_delay, trial_vref_o, width;
+  logic [62:0] data_delay, data_vref_o, width;
+  logic [6:0]  trial_delay, trial_vref, trial_vref_o;
+  logic [3:0]  trial_owner;
 
   // DATA CODES AND RESULTS
   always_ff @(posedge clk)
@@ -101,16 +103,29 @@ module pin_bank (
     end
 
   // TRIAL CODES
-  // They matter only while applied, so they carry no reset.
-  always_ff @(posedge clk)
-    for (int p = 0; p < PINS; p++) begin
-      if (write_trial && trial_pin == 4'(p)) begin
-        trial_delay[7 * p +: 7] <= trial_delay_in;
-        trial_vref_o[7 * p +: 7] <= trial_vref_o_in;
-      end
-      if (write_trial && trial_pin == 4'(p)) trial_vref_e[7 * p +: 7] <= trial_vref_e_in;
-      else if (search_write[p]) trial_vref_e[7 * p +: 7] <= search_vref_e[7 * p +: 7];
+  // One unit at a time applies trials, and to one pin, so one set serves the byte. They
+  // matter only while applied, so they carry no reset.
+  function automatic logic [3:0] index_of(input logic [8:0] one_hot);
+    logic [3:0] n;
+    n = '0;
+    for (int p = 8; p >= 0; p--) if (one_hot[p]) n = 4'(p);
+    return n;
+  endfunction
+
+  always_ff @(posedge clk) begin
+    if (write_trial) begin
+      trial_delay <= trial_delay_in;
+      trial_vref_o <= trial_vref_o_in;
+      trial_owner <= trial_pin;
     end
+    if (write_trial) trial_vref <= trial_vref_e_in;
+    else if (search_write != 9'd0) begin
+      trial_vref <= search_vref_e;
+      trial_owner <= index_of(search_write);
+    end
+  end
+
+  assign trial_vref_e = trial_vref;
 
   // SHOWN DATA CODES
   // A pin off test shows its data codes, but a new data code reaches the live codes only
@@ -155,19 +170,28 @@ module pin_bank (
   // offset adders out of the path from the live mode to the live codes. A target is a
   // cycle behind a change of its data code, width or phase, none of which comes while a
   // point counts decisions.
-  logic [62:0] search_target, low_target, high_target;
+  logic [62:0] low_target, high_target;
+  logic [6:0]  search_target, owner_delay;
+
+  always_comb begin
+    owner_delay = '0;
+    for (int p = 0; p < PINS; p++) owner_delay = owner_delay | ({7{trial_owner == 4'(p)}} & data_delay[7 * p +: 7]);
+  end
+
+  always_ff @(posedge clk) begin
+    logic [8:0] search_sum;
+    search_sum = {2'b00, owner_delay} + {{3{phase_offset[5]}}, phase_offset};
+    search_target <= search_sum[8] ? 7'd0 : search_sum[7] ? 7'd127 : search_sum[6:0];
+  end
 
   always_ff @(posedge clk)
     for (int p = 0; p < PINS; p++) begin
       logic [5:0] half;
-      logic [8:0] search_sum;
       logic [7:0] low_sum, high_sum;
       half = width[7 * p + 1 +: 6];
       half = half > 6'd2 ? half - 6'd2 : 6'd0;
-      search_sum = {2'b00, data_delay[7 * p +: 7]} + {{3{phase_offset[5]}}, phase_offset};
       low_sum = {1'b0, data_delay[7 * p +: 7]} - {2'b00, half};
       high_sum = {1'b0, data_delay[7 * p +: 7]} + {2'b00, half};
-      search_target[7 * p +: 7] <= search_sum[8] ? 7'd0 : search_sum[7] ? 7'd127 : search_sum[6:0];
       low_target[7 * p +: 7] <= low_sum[7] ? 7'd0 : low_sum[6:0];
       high_target[7 * p +: 7] <= high_sum[7] ? 7'd127 : high_sum[6:0];
     end
@@ -189,8 +213,8 @@ module pin_bank (
     for (int p = 0; p < PINS; p++) begin
       logic [6:0] e, o;
       logic [7:0] de, d_o;
-      e = follow_e[p] ? trial_vref_e[7 * p +: 7] : shown_vref_e[7 * p +: 7];
-      o = follow_o[p] ? trial_vref_o[7 * p +: 7] : shown_vref_o[7 * p +: 7];
+      e = follow_e[p] ? trial_vref : shown_vref_e[7 * p +: 7];
+      o = follow_o[p] ? trial_vref_o : shown_vref_o[7 * p +: 7];
       next_vref_e[7 * p +: 7] = e;
       next_vref_o[7 * p +: 7] = o;
       de = {1'b0, e} - {1'b0, vref_e[7 * p +: 7]};
@@ -208,8 +232,8 @@ module pin_bank (
       logic       far;
       base = shown_delay[7 * p +: 7];
       case (delay_select[p])
-        {1'b1, TRIAL}: target = trial_delay[7 * p +: 7];
-        {1'b1, SEARCH}: target = search_target[7 * p +: 7];
+        {1'b1, TRIAL}: target = trial_delay;
+        {1'b1, SEARCH}: target = search_target;
         {1'b1, PROBE_HIGH}: target = high_target[7 * p +: 7];
         {1'b1, PROBE_LOW}: target = low_target[7 * p +: 7];
         default: target = base;

@@ -27,7 +27,7 @@ module probe #(
 
   // PINS
   input  logic [35:0] latencies,
-  input  logic [62:0] trial_vref_e,
+  input  logic [6:0]  trial_vref_e,                    // of the unit's pin
   input  logic        probe_mode,                      // the live codes are a probe's, at the data VREFs
   input  logic [62:0] data_vref_e,
   input  logic [71:0] dec,
@@ -132,20 +132,22 @@ module probe #(
     else if (finish) busy <= 1'b0;
 
   // SETTLING TABLE
-  // Words for a move of fewer than 2^bits codes, taken from SETTLE a cycle ahead, and the
-  // same held at three words or more.
-  logic [6:0] settle_table [8];
+  // Words for a move of fewer than 2^bits codes, taken from SETTLE a cycle ahead: held at
+  // three words or more, and as the words a slot keeps for its restore (two more, or four).
+  logic [6:0] restore_table [8];
   logic [6:0] settle_three [8];
   logic [6:0] full_three;
 
   always_ff @(posedge clk)
     for (int bits = 0; bits < 8; bits++)
       if (!rst_n) begin
-        settle_table[bits] <= 7'd16;
+        restore_table[bits] <= 7'd18;
         settle_three[bits] <= 7'd16;
       end else begin
-        settle_table[bits] <= settle_words(settle, 3'(bits));
-        settle_three[bits] <= at_least_three(settle_words(settle, 3'(bits)));
+        logic [6:0] words;
+        words = settle_words(settle, 3'(bits));
+        restore_table[bits] <= words < 7'd2 ? 7'd4 : words + 7'd2;
+        settle_three[bits] <= at_least_three(words);
       end
 
   always_ff @(posedge clk)
@@ -153,37 +155,38 @@ module probe #(
     else full_three <= at_least_three({1'b0, settle});
 
   // VREF BOUND
-  // Largest distance of an engaged trial VREF E from its data code, as a bit length; a
+  // Distance of the engaged trial VREF E from its pin's data code, as a bit length; a
   // probe keeps the data VREFs. Slicer O stays at its data code except in points marked
   // vref. The bound is a cycle old, which is safe because a trial write that moves a VREF
-  // waits a full SETTLE.
-  logic [6:0] distance_or;
+  // waits a full SETTLE. Units apply trials to one pin, whose data code is taken a cycle
+  // ahead.
+  logic [6:0] distance_or, unit_data;
   logic [2:0] bound_bits, bound_now, bound_comb;
-  logic [8:0] bound_pins;                              // unit_pins a cycle ago
+  logic       bound_any;                               // a unit pin a cycle ago
 
   always_ff @(posedge clk)
-    if (!rst_n) bound_pins <= '0;
-    else bound_pins <= unit_pins;
+    if (!rst_n) begin
+      bound_any <= 1'b0;
+      unit_data <= '0;
+    end else begin
+      bound_any <= unit_pins != 9'd0;
+      unit_data <= '0;
+      for (int p = 0; p < PINS; p++)
+        if (unit_pins[p]) unit_data <= data_vref_e[7 * p +: 7];
+    end
 
-  // One subtractor a pin: a trial below its data code by |d| is bounded by the bit length
-  // of ~d plus one, as in the pin bank's move measure.
+  // A trial below its data code by |d| is bounded by the bit length of ~d plus one, as in
+  // the pin bank's move measure.
   logic [6:0] below_or;
   logic [2:0] below_bits;
   logic       any_below;
 
   always_comb begin
-    distance_or = '0;
-    below_or = '0;
-    any_below = 1'b0;
-    for (int p = 0; p < PINS; p++) begin
-      logic [7:0] d;
-      d = {1'b0, trial_vref_e[7 * p +: 7]} - {1'b0, data_vref_e[7 * p +: 7]};
-      if (bound_pins[p]) begin
-        distance_or = distance_or | (d[7] ? 7'd0 : d[6:0]);
-        below_or = below_or | (d[7] ? ~d[6:0] : 7'd0);
-        any_below = any_below | d[7];
-      end
-    end
+    logic [7:0] d;
+    d = {1'b0, trial_vref_e} - {1'b0, unit_data};
+    distance_or = bound_any && !d[7] ? d[6:0] : 7'd0;
+    below_or = bound_any && d[7] ? ~d[6:0] : 7'd0;
+    any_below = bound_any && d[7];
     bound_comb = 3'd0;
     below_bits = any_below ? 3'd1 : 3'd0;
     if (!probe_mode) begin
@@ -217,11 +220,7 @@ module probe #(
 
   always_ff @(posedge clk)
     if (!rst_n) restore_words <= 7'd2;
-    else begin
-      logic [6:0] words;
-      words = settle_table[slot_bits > bound_bits ? slot_bits : bound_bits];
-      restore_words <= words < 7'd2 ? 7'd4 : words + 7'd2;
-    end
+    else restore_words <= restore_table[slot_bits > bound_bits ? slot_bits : bound_bits];
 
   assign open_now = idle_left <= 7'd62 && idle_left > restore_words;
   always_ff @(posedge clk)

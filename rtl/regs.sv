@@ -90,7 +90,7 @@ module regs #(
   // SOLVE CYCLES AND SWAPS
   // Power-up solves add up until training ends; tracking solves are summed over nine
   // re-solves, one byte.
-  logic [19:0] solve_cycles;
+  logic [23:0] solve_cycles;
   logic [15:0] solve_pu, solve_tr;
   logic [7:0]  swaps;
   logic [3:0]  solves;
@@ -107,14 +107,17 @@ module regs #(
     end else begin
       trained_before <= trained;
       if (trained && !trained_before) begin
-        solve_pu <= solve_cycles[19:4];
+        solve_pu <= solve_cycles[23:8];
         solve_cycles <= '0;
       end else if (tracking && solver_done && solves == 4'd8) begin
-        solve_tr <= solve_cycles[19:4];
+        solve_tr <= solve_cycles[23:8];
         solve_cycles <= '0;
         solves <= '0;
       end else begin
-        if (solver_busy && solve_cycles != 20'hfffff) solve_cycles <= solve_cycles + 20'd1;
+        if (solver_busy && solve_cycles != 24'hffffff) begin
+          solve_cycles[11:0] <= solve_cycles[11:0] + 12'd1;
+          if (solve_cycles[11:0] == 12'hfff) solve_cycles[23:12] <= solve_cycles[23:12] + 12'd1;
+        end
         if (tracking && solver_done) solves <= solves + 4'd1;
       end
       if (swap && swaps != 8'hff) swaps <= swaps + 8'd1;

@@ -13,7 +13,7 @@ module seq (
   output logic        abort,
 
   // TIME-OUT
-  input  logic [17:12] timer,
+  input  logic [19:12] timer,
   output logic        timer_clear,
 
   // SCAN UNIT
@@ -66,16 +66,17 @@ module seq (
 
   // TIME-OUTS
   // Limits in cycles are powers of two, about four times the longest step seen in the
-  // testbench.
-  logic timeout, unused_timer;
-  assign unused_timer = timer[15];
+  // testbench; the solve's is twice its budget of 250,000 cycles.
+  logic timeout;
+  logic [2:0] unused_timer;
+  assign unused_timer = {timer[18], timer[17], timer[15]};
   always_comb
     case (state)
       ALIGN, RELATCH: timeout = timer[12];
       UI, COARSE: timeout = timer[13];
       MEASURE: timeout = timer[14];
       SCAN: timeout = timer[16];
-      SOLVE: timeout = timer[17];
+      SOLVE: timeout = timer[19];
       default: timeout = 1'b0;
     endcase
 
@@ -84,16 +85,26 @@ module seq (
   // crossing at a code range end moves the search a quarter UI into the next UI; the
   // centre moves by a whole UI when that brings it nearer code 64. The latency is then
   // taken again at the centre, where the sampled UI is clean.
-  logic [6:0] codes_per_ui, half_ui, centre, centre_down, centre_up;
-  logic       go_down, go_up;
+  // The platform maps adders to ripple chains of full-adder cells, so the UI's figures
+  // take one add a cycle, and UI_FIX waits for them.
+  logic [6:0] span, codes_per_ui, half_ui, centre, centre_down, centre_up, delay_clipped;
+  logic       go_down, go_up, low_near_end, high_near_end, narrow;
+  logic [2:0] fix_wait;
 
-  assign codes_per_ui = high_edge - low_edge + 7'd1;
-  assign half_ui = {1'b0, codes_per_ui[6:1]};
-  assign centre = low_edge + half_ui;
-  assign go_down = centre > 7'd64 + half_ui;
-  assign go_up = {1'b0, centre} + {1'b0, half_ui} < 8'd64;
-  assign centre_down = centre - codes_per_ui;
-  assign centre_up = centre + codes_per_ui;
+  always_ff @(posedge clk) begin
+    span <= high_edge - low_edge;
+    codes_per_ui <= span + 7'd1;
+    half_ui <= {1'b0, codes_per_ui[6:1]};
+    centre <= low_edge + {1'b0, codes_per_ui[6:1]};
+    narrow <= codes_per_ui < 7'd8 || codes_per_ui > 7'd100;
+    go_down <= centre > {1'b1, half_ui[5:0]};
+    go_up <= {1'b0, centre} + {1'b0, half_ui} < 8'd64;
+    centre_down <= centre - codes_per_ui;
+    centre_up <= centre + codes_per_ui;
+    delay_clipped <= high_clipped ? low_edge - {2'd0, quarter} : high_edge + {2'd0, quarter};
+    low_near_end <= low_edge <= {2'd0, quarter};
+    high_near_end <= high_edge >= 7'd127 - {2'd0, quarter};
+  end
 
   // COMMANDS
   assign scan_start = !issued && (state == ALIGN || state == UI || state == RELATCH || state == COARSE
@@ -157,6 +168,7 @@ module seq (
       moves <= '0;
       pin <= '0;
       quarter <= 5'd9;
+      fix_wait <= '0;
       trained <= 1'b0;
       failed <= 1'b0;
       fail_code <= '0;
@@ -190,19 +202,22 @@ module seq (
 
           ALIGN: if (finished_step) state <= UI;
 
-          UI: if (finished_step) state <= UI_FIX;
+          UI: if (finished_step) begin
+            state <= UI_FIX;
+            fix_wait <= 3'd5;
+          end
 
           UI_FIX:
-            if (low_clipped || high_clipped) begin
+            if (fix_wait != 3'd0) fix_wait <= fix_wait - 3'd1;
+            else if (low_clipped || high_clipped) begin
               moves <= moves + 2'd1;
               if ((low_clipped && high_clipped) || moves == 2'd2
-                  || (high_clipped && low_edge <= {2'd0, quarter})
-                  || (low_clipped && high_edge >= 7'd127 - {2'd0, quarter})) begin
+                  || (high_clipped && low_near_end) || (low_clipped && high_near_end)) begin
                 failed <= 1'b1;
                 fail_code <= {UI, CLIPPED};
                 state <= PIN_END;
               end else state <= UI;
-            end else if (codes_per_ui < 7'd8 || codes_per_ui > 7'd100) begin
+            end else if (narrow) begin
               failed <= 1'b1;
               fail_code <= {UI, NARROW};
               state <= PIN_END;
@@ -250,14 +265,12 @@ module seq (
   assign step = active ? state : 4'd0;
 
   // PIN BANK WRITES
-  // The value is taken a cycle ahead: the edges settle when the search ends, before UI_FIX.
   always_ff @(posedge clk)
     if (!rst_n) delay_value <= '0;
-    else if (low_clipped != high_clipped)
-      delay_value <= high_clipped ? low_edge - {2'd0, quarter} : high_edge + {2'd0, quarter};
+    else if (low_clipped != high_clipped) delay_value <= delay_clipped;
     else delay_value <= go_down ? centre_down : go_up ? centre_up : centre;
 
-  assign set_delay = state == UI_FIX && (low_clipped != high_clipped || !low_clipped);
+  assign set_delay = state == UI_FIX && fix_wait == 3'd0 && (low_clipped != high_clipped || !low_clipped);
 
   assign set_vref = state == LOAD && loaded;
   assign timer_clear = state == PIN_START || state == UI_FIX || finished_step;

@@ -1,4 +1,4 @@
-// Drift tracking in granted idle slots: byte-wide probes and re-centres, rescans, cursor refreshes and warm re-solves.
+// Drift tracking in granted idle slots: byte-wide probes, and re-centres, rescans, cursor refreshes and warm re-solves of one pin at a time.
 module tracker (
   input  logic        clk,
   input  logic        rst_n,
@@ -49,6 +49,7 @@ module tracker (
 
   // CURSORS
   output logic        measure_start,
+  output logic [8:0]  measure_pins,
   output logic        measure_resume,
   input  logic        measure_busy,
   input  logic        measure_holding,
@@ -86,6 +87,17 @@ module tracker (
     return n;
   endfunction
 
+  function automatic logic [8:0] lowest_one(input logic [8:0] pins);
+    return pins & (~pins + 9'd1);
+  endfunction
+
+  // the first of pins after the one-hot pin, wrapping
+  function automatic logic [8:0] after(input logic [8:0] pins, input logic [8:0] pin);
+    logic [8:0] above;
+    above = pins & ~((pin - 9'd1) | pin);
+    return above != 9'd0 ? lowest_one(above) : lowest_one(pins);
+  endfunction
+
   // GRANTED SLOTS
   // A grant seen at a clk edge leaves 64 idle words at the line source from the next
   // cycle on (the data path holds one word of user data behind the grant).
@@ -119,6 +131,7 @@ module tracker (
   // fails on both sides is re-centred by edge bisection and owes a 2-D rescan, unless
   // it moved in the round before, when the eye has left both probes behind and it moves
   // on. A centre that would pass a range end stays there, raises fail and is held.
+  // Re-centres, rescans and refreshes each serve one pin and keep it until they end.
   // Between rounds the refresh goes on a value at a time; rescan points take the slots
   // while the solves hold the kept values, and take turns with the refresh while a
   // requested rescan is pending. Each step's time-out counts words of granted slots.
@@ -128,6 +141,7 @@ module tracker (
   logic        chasing;                               // and moved it the same way as the round before
   logic [1:0]  probe_step;                            // low UI, low PRBS, high UI, high PRBS
   logic [8:0]  owed, held, recentring, went_up, went_down;
+  logic [8:0]  recentre_pin, refresh_pin;             // one-hot
   logic        requested;                             // a scan_req rescan is not finished
   logic [3:0]  grants;
   logic [14:0] timer;
@@ -176,6 +190,8 @@ module tracker (
       chasing <= 1'b0;
       held <= '0;
       recentring <= '0;
+      recentre_pin <= '0;
+      refresh_pin <= 9'd1;
       went_up <= '0;
       went_down <= '0;
       low_failed <= '0;
@@ -226,6 +242,7 @@ module tracker (
               held <= held | ends;
             end
             recentring <= both;
+            recentre_pin <= lowest_one(both);
             went_up <= up;
             went_down <= down;
             moved <= both == 9'd0 && (up | down) != 9'd0;
@@ -246,7 +263,9 @@ module tracker (
                 line_pin <= lowest(scan_failed != 9'd0 ? scan_failed : scan_clipped);
               end
               held <= held | scan_clipped;
-              state <= PROBE;
+              recentring <= recentring & ~recentre_pin;
+              recentre_pin <= lowest_one(recentring & ~recentre_pin);
+              if ((recentring & ~recentre_pin) == 9'd0) state <= PROBE;
             end
 
           CANCEL:
@@ -263,9 +282,11 @@ module tracker (
           REFRESH:
             if (!issued) begin
               if (!measure_busy || measure_holding) issued <= 1'b1;
+              if (!measure_busy) refresh_pin <= measure_pins;
             end else if (measure_done || measure_holding) begin
               issued <= 1'b0;
               work_turn <= 1'b1;
+              if (measure_done) refresh_pin <= after(following, refresh_pin);
               if (measure_done && measure_failed != 9'd0) begin
                 line_failed <= 1'b1;
                 line_code <= measure_code;
@@ -298,13 +319,16 @@ module tracker (
   // To every pin on request, to a pin that was re-centred or whose table changed. A
   // rescan's pins are clear when it completes, except those owed again while it ran: a
   // request that lands between a pin's last point and the end of the scan is kept.
-  logic [8:0] scan_pins_taken, owed_again, more;
+  // Rescans take the pins in turn from the last one taken, because a pin whose table
+  // changes owes one again soon and would otherwise keep the unit.
+  logic [8:0] scan_pins_taken, owed_again, more, next_rescan;
+  assign next_rescan = after(owed & following, scan_pins_taken);
   always_ff @(posedge clk)
     if (!rst_n) begin
       scan_pins_taken <= '0;
       owed_again <= '0;
     end else if (scan_start && state == RESCAN) begin
-      scan_pins_taken <= owed & following;
+      scan_pins_taken <= next_rescan;
       owed_again <= '0;
     end else owed_again <= owed_again | more;
 
@@ -315,7 +339,7 @@ module tracker (
 
   always_comb begin
     more = scan_request ? tracked : 9'd0;
-    if (state == RECENTRE && scan_done) more = more | recentring;
+    if (state == RECENTRE && scan_done) more = more | recentre_pin;
     if (write_table) more = more | 9'd1 << solve_pin;
   end
 
@@ -338,24 +362,25 @@ module tracker (
   assign scan_start = (state == RECENTRE && first_cycle && scan_ready && !scan_held)
                       || (state == RESCAN && first_cycle && scan_ready && !scan_held);
   assign scan_mode = state == RECENTRE ? LINE_MODE : FULL_MODE;
-  assign scan_pins = state == RECENTRE ? recentring : owed & following;
+  assign scan_pins = state == RECENTRE ? recentre_pin : next_rescan;
   assign scan_pause = state == RESCAN;
   assign scan_resume = state == RESCAN && first_cycle && scan_held;
   assign scan_cancel = state == CANCEL && scan_held;
 
   assign measure_start = state == REFRESH && first_cycle && !measure_busy;
+  assign measure_pins = (refresh_pin & following) != 9'd0 ? refresh_pin : lowest_one(following);
   assign measure_resume = state == REFRESH && first_cycle && measure_holding;
 
   assign active = state != IDLE;
   assign step = state;
 
   // SOLVES
-  // After a refresh every pin that measured clean is loaded and re-solved from its table;
+  // After its refresh a pin that measured clean is loaded and re-solved from its table;
   // a changed table is written at once and owes a rescan.
   localparam logic [1:0] S_IDLE = 2'd0, S_LOAD = 2'd1, S_SOLVE = 2'd2;
+  localparam logic [17:0] SOLVE_LIMIT = 18'd196608;    // twice the warm re-solve budget
   logic [1:0]  solve_state;
-  logic [8:0]  to_solve;
-  logic [16:0] solve_timer;
+  logic [17:0] solve_timer;
   logic        solve_failed, solve_issued;
 
   assign solve_idle = solve_state == S_IDLE;
@@ -363,7 +388,6 @@ module tracker (
   always_ff @(posedge clk)
     if (!rst_n) begin
       solve_state <= S_IDLE;
-      to_solve <= '0;
       solve_pin <= '0;
       solve_timer <= '0;
       solve_failed <= 1'b0;
@@ -372,9 +396,8 @@ module tracker (
       solve_failed <= 1'b0;
       case (solve_state)
         S_IDLE:
-          if (enable && state == REFRESH && measure_done && (following & ~measure_failed) != 9'd0) begin
-            to_solve <= following & ~measure_failed;
-            solve_pin <= lowest(following & ~measure_failed);
+          if (enable && state == REFRESH && measure_done && (refresh_pin & following & ~measure_failed) != 9'd0) begin
+            solve_pin <= lowest(refresh_pin);
             solve_state <= S_LOAD;
             solve_issued <= 1'b0;
           end
@@ -390,16 +413,11 @@ module tracker (
 
         default: begin
           solve_issued <= 1'b1;
-          if (solve_timer != 17'h1ffff) solve_timer <= solve_timer + 17'd1;
-          if (solve_done || solve_timer == 17'd98304) begin
+          if (solve_timer != SOLVE_LIMIT) solve_timer <= solve_timer + 18'd1;
+          if (solve_done || solve_timer == SOLVE_LIMIT) begin
             solve_failed <= !solve_done;
             solve_issued <= 1'b0;
-            if ((to_solve & ~(9'd1 << solve_pin)) == 9'd0 || !enable) solve_state <= S_IDLE;
-            else begin
-              solve_pin <= lowest(to_solve & ~(9'd1 << solve_pin));
-              solve_state <= S_LOAD;
-            end
-            to_solve[solve_pin] <= 1'b0;
+            solve_state <= S_IDLE;
           end
         end
       endcase

@@ -81,9 +81,6 @@ def test_levels_and_cursors_within_a_code(bench):
 # The cursor refresh hands the pins back to their data VREFs with no trial write, and on
 # this bench's 2 ns DAC the return of 15 codes takes about 9 ns: the engine must wait it
 # out before the tracker's next probe counts a word.
-@pytest.mark.xfail(strict=True, reason="with the four-word count window and the repeat retry pins 4 and 6 end "
-                                       "the case with their VREFs 5 to 6 codes above the bench's eye centre "
-                                       "(3 allowed)")
 def test_tracking_keeps_user_data_clean(bench):
     figures = run_case(bench, "track")
     assert number(figures, "track.user_errors") == 0

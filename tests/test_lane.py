@@ -128,6 +128,19 @@ def synthetic():
     return lane.read_record(CASES / "lane_record_synthetic.txt")
 
 
+def swapped(record):
+    out = dict(record)
+    for name in ("edges", "decisions"):
+        out[f"{name}_e"], out[f"{name}_o"] = record[f"{name}_o"], record[f"{name}_e"]
+    return out
+
+
+def late(record, shift):
+    out = dict(record)
+    out["latency"] = record["latency"] + shift
+    return out
+
+
 def test_compare_of_a_clean_lane():
     result = lane.compare_record(synthetic())
     assert result["errors"] == 0 and result["preamble_errors"] == 0 and result["bits"] == 127
@@ -213,13 +226,13 @@ def test_lane_deck_supplies(tmp_path):
 
 def test_d6_swapped_slicers_fail():
     with pytest.raises(measure.MeasureError):
-        lane.compare_record(synthetic(), swap=True)
+        lane.compare_record(swapped(synthetic()))
 
 
 @pytest.mark.parametrize("shift", [1, -1])
 def test_d6_one_ui_of_extra_latency_fails(shift):
     with pytest.raises(measure.MeasureError):
-        lane.compare_record(synthetic(), extra_latency=shift)
+        lane.compare_record(late(synthetic(), shift))
 
 
 def test_compare_fails_on_a_missing_decision_or_a_short_record():
@@ -253,9 +266,9 @@ def test_d6_on_recorded_lanes(path):
     record = lane.read_record(path)
     assert lane.compare_record(record)["preamble_errors"] == 0
     with pytest.raises(measure.MeasureError):
-        lane.compare_record(record, swap=True)
+        lane.compare_record(swapped(record))
     with pytest.raises(measure.MeasureError):
-        lane.compare_record(record, extra_latency=1)
+        lane.compare_record(late(record, 1))
 
 
 def test_standin_training_on_an_ideal_channel():
@@ -291,6 +304,24 @@ def test_training_read_from_the_model_bench(monkeypatch, tmp_path):
     figures["train.pin0.table"] = "0,1,0"
     with pytest.raises(measure.MeasureError):
         lane.model_training(tmp_path / "p.params", tmp_path)
+
+
+class Characterised(Exception):
+    pass
+
+
+def stop_at_characterise(*args, **kwargs):
+    raise Characterised
+
+
+def test_lane_without_the_model_bench_fails_unless_standin(monkeypatch, tmp_path):
+    monkeypatch.setattr(lane, "model_built", lambda: False)
+    monkeypatch.setattr(ch, "characterise", stop_at_characterise)
+    setup = ch.local_setup("tt", None, tmp_path)
+    with pytest.raises(measure.MeasureError, match="model bench is not built: run make model"):
+        lane.run(setup, "test", log=lambda text: None)
+    with pytest.raises(Characterised):
+        lane.run(setup, "test", log=lambda text: None, standin=True)
 
 
 # OPERATING POINT RETRY

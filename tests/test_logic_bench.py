@@ -13,7 +13,8 @@ def cases_in_model():
     """Case names that the model's run_cases selects, read from its source."""
     text = CASES_SOURCE.read_text()
     names = set(re.findall(r'selected\(wanted, "(\w+)"\)', text))
-    names |= set(re.search(r"scan_step_names\[3\] = '\{([^}]*)\}", text).group(1).replace('"', "").replace(" ", "").split(","))
+    for array in ("scan_step_names", "corner_names"):
+        names |= set(re.search(array + r"\[3\] = '\{([^}]*)\}", text).group(1).replace('"', "").replace(" ", "").split(","))
     quarter = int(re.search(r"int quarter = (\d+);", text).group(1))
     assert re.search(r'powerup_start_%03d", code', text)
     names |= {f"powerup_start_{code:03d}" for code in range(0, 128, quarter)}
@@ -22,7 +23,7 @@ def cases_in_model():
 
 def test_case_list_is_the_models():
     assert set(logic_bench.CASES) == cases_in_model()
-    assert len(logic_bench.CASES) == len(set(logic_bench.CASES)) == 28
+    assert len(logic_bench.CASES) == len(set(logic_bench.CASES)) == 32
 
 
 def test_every_quarter_ui_start_is_a_case():
@@ -85,7 +86,7 @@ if case in ("vref_clip", "table_swaps"):
 print(f"case.{{case}} = pass")
 print("logic.cases = 1")
 print("logic.failures = 0")
-if case.startswith("powerup"):
+if case.startswith("powerup_start"):
     print(f"logic.solve_pu_cycles = {{1000 * int(case[-3:])}}")
 """
 
@@ -106,7 +107,7 @@ def test_bench_counts_failed_and_crashed_cases(fake, tmp_path, capsys):
     printed = capsys.readouterr()
     figures = model.parse_figures(printed.out)
     assert code == 0
-    assert figures["cases"] == 28
+    assert figures["cases"] == 32
     assert figures["failures"] == 2
     assert figures["listed_misses"] == 1
     assert figures["reset_unknown_outputs"] == 0

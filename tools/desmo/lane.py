@@ -381,14 +381,13 @@ def read_record(path):
     return values
 
 
-def compare_record(record, swap=False, extra_latency=0):
-    """The compare on a stored lane record; swap and extra_latency plant the D6 faults."""
-    sides = ("o", "e") if swap else ("e", "o")
-    edges = {side: 1e-12 * record[f"edges_{source}"] for side, source in zip(("e", "o"), sides)}
-    decisions = {side: record[f"decisions_{source}"].astype(int) for side, source in zip(("e", "o"), sides)}
+def compare_record(record):
+    """The compare on a stored lane record."""
+    edges = {side: 1e-12 * record[f"edges_{side}"] for side in ("e", "o")}
+    decisions = {side: record[f"decisions_{side}"].astype(int) for side in ("e", "o")}
     curves = {side: 1e-12 * record[f"clock_{side}"] for side in ("e", "o")}
     return compare(edges, decisions, curves, int(record["delay"][0]),
-                   int(record["latency"][0]) + extra_latency, record["bits"].astype(int))
+                   int(record["latency"][0]), record["bits"].astype(int))
 
 
 # FLOW
@@ -398,6 +397,8 @@ def run(setup, command, runner=None, log=print, standin=False, supply="network")
     supply picks the lane deck's bench supplies (SUPPLY_MODELS); the
     characterisation keeps its ideal sources either way.
     """
+    if not standin and not model_built():
+        raise measure.MeasureError("the model bench is not built: run make model")
     folder = setup.run_dir
     point = ch.points_of(setup, 1)
     (record, details), = ch.characterise(point, runner, log)
@@ -405,7 +406,7 @@ def run(setup, command, runner=None, log=print, standin=False, supply="network")
     params.write(params_file, command, setup.name, setup.vdd, [record])
 
     bits = lane_bits()
-    if standin or not model_built():
+    if standin:
         training = standin_training(record, bits)
     else:
         training = model_training(params_file, folder)

@@ -10,6 +10,9 @@ from . import model
 
 ROOT = model.ROOT
 PARAMS = ROOT / "tests/cases/model_tt.params"
+# cases run on another corner's committed characterisation
+CASE_PARAMS = {"powerup_ss": ROOT / "tests/cases/model_ss.params",
+               "powerup_ff": ROOT / "tests/cases/model_ff.params"}
 RESET_BENCH = ROOT / "tests/rtl/reset_tb.sv"
 RESET_OUTPUTS = 13
 JOBS = 4
@@ -17,8 +20,9 @@ SEED = 1
 QUARTER_UI_CODES = 9
 
 # longest first, so the four processes finish close together
-CASES = (["table_swaps", "scan_step_start", "scan_step_middle", "scan_step_end", "delay_end_high",
-          "delay_end_low", "slots", "gaps", "no_grants", "dbi", "dead_slicer", "vref_clip", "outer_levels"]
+CASES = (["scan_step_start", "scan_step_middle", "scan_step_end", "short_slots", "table_swaps",
+          "delay_end_high", "delay_end_low", "powerup_ss", "powerup_ff", "powerup_tt", "slots", "gaps",
+          "no_grants", "dbi", "dead_slicer", "vref_clip", "outer_levels"]
          + [f"powerup_start_{code:03d}" for code in range(0, 128, QUARTER_UI_CODES)])
 
 # A case that fails stays in and runs, and is reported as a listed miss rather than a failure.
@@ -77,7 +81,7 @@ def run_cases(binary, params_file, cases, folder, jobs, seed=SEED):
     folder.mkdir(parents=True, exist_ok=True)
 
     def one(name):
-        status, output, cpu = run_case(binary, params_file, name, folder, seed)
+        status, output, cpu = run_case(binary, CASE_PARAMS.get(name, params_file), name, folder, seed)
         passed, reasons, figures = case_verdict(name, status, output)
         log(f"case {name}: {'pass' if passed else 'FAIL'}, {cpu:.1f} CPU-s"
             + "".join(f"\n    {reason}" for reason in reasons))
@@ -140,7 +144,11 @@ def bench(args):
     figures = {"failures": len(failed), "listed_misses": len(missed), "cases": len(results),
                "reset_unknown_outputs": unknown_outputs}
     for name, source in (("solve_cycles_powerup", "logic.solve_pu_cycles"),
-                         ("solve_cycles_tracking", "logic.solve_tr_cycles")):
+                         ("solve_cycles_tracking", "logic.solve_tr_cycles"),
+                         ("powerup_words_tt", "case.powerup_tt.train_words"),
+                         ("powerup_words_ss", "case.powerup_ss.train_words"),
+                         ("powerup_words_ff", "case.powerup_ff.train_words"),
+                         ("rescan_words_short_slots", "case.short_slots.rescan_words")):
         value = largest(results, source)
         if value is None:
             log(f"no case reported {source}, {name} not printed")
