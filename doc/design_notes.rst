@@ -262,13 +262,20 @@ Solver logic
   (solver worst −395 ps). Moving a mux from in front of an adder did not
   always help either, since ABC maps a bare adder as a ripple chain when it
   sees slack.
-* **Serial engine, not kept.** One adder and one comparator time-shared over
-  patterns and phases took ds_solver from 7,502 to 3,827 cells (+81 ps), exact
-  on all 530 test solves, but about 200 cycles a table against 28. A byte's
-  power-up then needs 1.57 million cycles at the median line against 250,000
-  budgeted, and the bench's power-up cases grow by minutes, so the parallel
-  engine stays. The cell budget of desmo_host is missed either way (see
-  ``signoff/pending``).
+* **Serial engine, first not kept.** One adder and one comparator time-shared
+  over patterns and phases took ds_solver from 7,502 to 3,827 cells (+81 ps),
+  exact on all 530 test solves, but about 200 cycles a table against 28. A
+  byte's power-up then needed 1.57 million cycles at the median line against
+  the 250,000 budgeted then, so the parallel engine stayed.
+* **Serial engine kept.** With the budget of a 5 ms power-up the serial
+  engine came back: Booth digits of the cursor on the one adder, zero digits
+  and cursors skipped, about 80 cycles a scored table, exact on all 530 test
+  solves. A plain registered 24-bit add missed 1 GHz by 61 ps in the flow's
+  synthesis (its full-adder extraction ripples the carry), so the adder is a
+  Sklansky tree with its nodes kept, and the comparator a kept tree. Alone in
+  the flow's synthesis it is 4,050 cells and +73 ps at ss, against 7,193 and
+  −292 ps for the parallel engine. Equivalent edits move its count by about
+  ±200 cells.
 
 Datapath logic
 --------------
@@ -427,10 +434,10 @@ Control logic
   selects (+31 ps).
 * **Adders as ripple carries.** make synth mapped adders with its own ABC
   script as ripple chains (the floor accumulator of ds_solver at −0.225 ns).
-  It now maps them to Kogge-Stone carries as the kit's flow does by default
-  (−0.086 ns worst, 36,154 cells, before the fixes above and in the solver).
-  ABC moves the worst paths by tens of picoseconds between near-equal
-  netlists.
+  It then mapped them to Kogge-Stone carries (−0.086 ns worst, 36,154 cells),
+  but the kit's flow extracts full adders after that mapping and rebuilds
+  every carry as a ripple of FAx1 cells, so that script's timing was not the
+  flow's. make synth now runs the flow's own synthesis.
 * **Rescan centre put at code 0 at ff.** On the 32-tap line the model's long
   run at ff (seed 1) trained the pins at delay codes 36 and 37, where the
   line's steps are finest (1.5 ps against 2.4 ps near code 64). The ramp to
@@ -458,8 +465,58 @@ Control logic
   then completed every scan at tt, ss, ff and ss with doubled wire loads,
   with 0 to 2 restarts, and the logic bench passed scan_step_middle again.
   The track case of tests/test_control.py passed with repeats three codes
-  out and fails again with the retry (pins 4 and 6 end 5 to 6 codes of VREF
-  above the bench's eye centre, 3 allowed); it stays a listed miss.
+  out and failed again with the retry (pins 4 and 6 ended 5 to 6 codes of
+  VREF above the bench's eye centre, 3 allowed). With the shared engine, which
+  re-centres and rescans one pin at a time, it passes again.
+* **Rescans held by the lowest pins.** With one margin scan for the byte,
+  a rescan first went to the lowest pin that owed one. In the logic bench's
+  scan_step_middle case (model, tests/cases/model_tt.params, seed 1) every
+  table swap owed its pin a rescan, and the five rescans from 198 to 2,173 us
+  went to pins 0, 0, 1, 0 and 1 while pins 2 to 8 waited. Rescans now
+  take the pins in turn from the last one scanned, and the case completes
+  the rescan of the byte.
+* **A requested rescan of the byte took 3.6 ms.** With the engine shared,
+  the nine pins' rescans follow one another. A PRBS point needs about three
+  64-word slots, a requested rescan took turns point by point with the
+  refresh, and a probe round comes every eight grants, so the short_slots
+  case took 3,626,050 words against the plan's estimate of about 2 ms, and
+  the bench's scan waits (1,000,000 words) ran out. A requested rescan now
+  runs ahead of the refresh until every pin is rescanned, and the same case
+  took 1,310,530 words (model, tt file, seed 1). The scan waits are 8,000,000
+  words and the training wait 6,000,000 words, from the 5 ms power-up.
+* **Busy long after a pin failed.** The dead_slicer case waited 200,000
+  words for STATUS busy to clear after pin 3 failed its alignment. With the
+  serial solver the five pins after it take longer than that, and the wait
+  is now the power-up budget of 5,000,000 words.
+* **Ripple adders in the flow's synthesis.** The flow's adder mapping turns
+  every carry chain into FAx1 and HAxp5 cells, and at ss a 7-bit ripple takes
+  about 0.6 ns. The first make synth on the shared engine missed 1 GHz by
+  0.485 ns in seq's UI figures (a subtract, an add, a compare and a mux in one
+  cycle), and the 20-bit training timer, the 24-bit solve counter, the
+  probe's VREF bound and settling tables, the margin scan's bracket compares
+  and first step, the rails of the solver's levels and the pin bank's delay
+  selects missed by 17 to 136 ps. The UI figures now take one add a cycle
+  over five cycles before UI_FIX acts, the counters are split 12 + 8 and
+  12 + 12 bits with the high part stepped on the low part's wrap, the bound
+  uses one subtractor on the unit pin's data code, two codes are compared for
+  adjacency without a carry, the settling tables take two stages, the levels
+  are registered, and each pin's delay selects are one-hot with its own
+  applying bit, because synthesis had merged the mode bits of all nine pins
+  into one flop with a fan-out of 63. The register port's writes to the pin
+  bank are registered, and in the solver the adder's sum takes the last mux
+  before R. Between near-equal netlists ABC moved the worst slack from
+  −0.053 to +0.015 ns in these runs; make synth on the sources committed
+  gave +0.002 ns, the worst path a clk2x table look-up of ramdac.
+* **Cells of desmo_host.** The plan's budget is 18,000 cells in the flow's
+  synthesis. The parallel logic was 39,242 (flow, as landed). Sharing the
+  engine (margin_scan and cursor_est holding one pin, one set of trial codes
+  in the pin bank, the probe's bound on one pin, the serial solver) gave
+  29,606 cells and 4,439 flops in make synth. The earlier attempts on the
+  control share and the solver are above and in Solver logic. What is left
+  is mostly per pin: the pin bank (about 7,800 cells in a hierarchical run of
+  the flow's synthesis) keeps data, shown and live codes, probe targets and
+  VREF move measures for nine pins, and the data paths take about 4,600.
+  ``logic_cells`` stays in ``signoff/pending``.
 
 Model
 -----

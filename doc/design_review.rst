@@ -317,3 +317,121 @@ Review of the revised plan
      - low
      - Each line is one effect alone; together they give 317 mV.
      - ``model_agreement`` at every corner
+
+Review of the logic, the model and the corners
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - Every training unit had a copy for each pin: 39,242 cells in the
+       kit's flow, whose whole run took 112 min at 4 threads and ended at
+       −0.32 ns at ss.
+     - high
+     - The probe, margin_scan, cursor_est and ds_solver exist once and
+       serve one pin at a time; one set of trial codes; the serial solver.
+     - ``make synth`` (the flow's synthesis) in the README and
+       ``doc/logic.rst``; ``logic_cells`` in ``signoff/pending`` while over
+       18,000; logic bench, ``logic_reset`` and model rows at every corner
+   * - F2
+     - ``make synth`` ran a yosys script of its own, whose carries were not
+       the flow's FAx1 chains.
+     - high
+     - ``make synth`` runs the flow's own synthesis and times its netlist
+       at ss with the derate; adds on long paths are registered one a cycle.
+     - ``make synth``; the flow rows come with the flow
+   * - F3
+     - Power-up-only training is not compared with tracking in any document.
+     - medium
+     - Open.
+     - not built (``signoff/pending``)
+   * - F4
+     - At ss one pin's solved table loses 25 mV of vertical margin against
+       two-level drive.
+     - medium
+     - Open.
+     - not built (``signoff/pending``)
+   * - F5
+     - Two decks stop at their operating point at legal crossings.
+     - high
+     - Open.
+     - ``review_f5`` in ``signoff/pending``
+   * - F6
+     - The lane fell back to the reference solver when the model was not
+       built.
+     - medium
+     - The fall-back is an error; the reference solver runs only with
+       ``--standin``.
+     - ``lane_logic_codes`` and ``wire2_lane_logic_codes``;
+       ``test_lane_without_the_model_bench_fails_unless_standin``
+   * - F7
+     - ``compare_record`` took arguments that only planted test faults.
+     - low
+     - It takes the record only; the test builds the swapped and late
+       records.
+     - ``tests/test_lane.py`` D6 cases
+   * - F8
+     - A characterisation point costs 514 CPU-s.
+     - medium
+     - Open.
+     - not built (``signoff/pending``)
+   * - F9
+     - At ss the logic's table gives less eye on transistors than two-level
+       drive at the same codes.
+     - high
+     - Open.
+     - not built (``signoff/pending``)
+
+Review of the shared engine
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - With the engine passed on after every slot no unit would complete,
+       because a VREF point needs more than one 64-word slot.
+     - high
+     - A unit keeps its pin until it ends; the rescans take the pins in
+       turn.
+     - logic bench ``short_slots``; ``scan_step_*``; model long runs
+   * - G2
+     - A serial solve overran the sequencer's time-out, the solve counter
+       and the bench's training wait.
+     - high
+     - Solve time-out 524,288 cycles at power-up and 196,608 in tracking,
+       24-bit solve counter (SOLVE_PU and SOLVE_TR in 256s), training wait
+       6,000,000 words.
+     - logic bench ``powerup_tt``, ``powerup_ss``, ``powerup_ff``; model
+       long runs at every corner
+   * - G3
+     - A tracking pass with rescans outlasted the bench's 1,000,000-word
+       scan waits.
+     - high
+     - Scan waits of 8,000,000 words, from the measured rescan of the byte.
+     - logic bench ``short_slots`` (``rescan_words_short_slots``); model
+       long-run rows at every corner
+   * - G4
+     - Probing one pin a pass would leave most pins unprobed through the
+       ramp.
+     - medium
+     - Probe rounds stay byte-wide and run between the units.
+     - model long runs (the tracked and untracked comparison comes with F3)
+   * - G5
+     - The shared parts leave too little of a 15,000-cell budget.
+     - medium
+     - Budget of 18,000 cells; slack and flow time bind.
+     - ``make synth`` cells in the README; ``logic_cells``

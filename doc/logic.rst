@@ -227,10 +227,10 @@ unit.
    last value the pin, if it measured clean, is loaded and re-solved from its table in
    use. A changed table is written at once, takes effect at the next word edge
    (``table_swap``) and owes a rescan.
-#. Owed rescans (also owed to every pin after CTRL scan_req) run a point at a time,
-   taking turns with the refresh while a requested rescan is pending. The pins take
-   the rescan in turn from the last one scanned, because a pin whose table changes
-   owes another soon.
+#. Owed rescans run a point at a time while a re-solve holds the refresh. CTRL
+   scan_req owes one to every pin, and such a requested rescan runs ahead of the
+   refresh until every pin has been rescanned. The pins take the rescan in turn from
+   the last one scanned, because a pin whose table changes owes another soon.
 
 ``starved`` rises when no grant comes for INTERVAL units of 256 words and falls at the
 next grant. DBI is on only for user data. PRBS, training and tracking bypass it.
@@ -326,8 +326,15 @@ Solve budget
 ------------
 
 The solver runs once a pin at power-up, twice when the centre moved, and the line waits
-while it works. The power-up solve of the byte must stay within 250,000 cycles and a
-tracking re-solve of the byte within 100,000. SOLVE_PU and SOLVE_TR report them.
+while it works. ``ds_solver`` works serially on one adder and one comparator, a Booth
+digit of a cursor times a level a cycle with zero digits and zero cursors skipped: about
+80 cycles a scored table. One pin's solve must stay within 250,000 cycles at power-up
+and 100,000 for a re-solve, so that the byte's power-up stays within 5 ms. SOLVE_PU
+reports the byte's power-up and SOLVE_TR the last pin's re-solve. On the 200 random
+pairs of ``tests/test_solver_rtl.py`` the power-up solve takes at most 197,265 cycles
+(median 75,342) and the re-solve 51,433 (median 13,402). The typed and level cases take
+at most 184,828 and 13,398. The kit flow's synthesis of ``ds_solver`` alone gives 4,050
+cells, 536 of them flops, and 73 ps of setup slack at ss with the 5% derate.
 
 Measured on the model
 ---------------------

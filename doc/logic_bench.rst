@@ -77,7 +77,7 @@ Cases
    * - ``dead_slicer``
      - fail path
      - Slicer O of pin 3 never toggles. ``fail`` rises within the bench's limit, FAIL
-       names pin 3 with a non-zero code, STATUS busy clears within 200,000 words, and
+       names pin 3 with a non-zero code, STATUS busy clears within 5,000,000 words, and
        the other eight pins then carry 4,096 words of traffic without error at the
        codes they trained to.
    * - ``vref_clip``

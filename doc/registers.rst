@@ -64,7 +64,7 @@ Byte registers
      - SOLVE_TR
      - RO
      - 0
-     - [15:0] solver busy cycles of the last nine tracking re-solves, divided by 256.
+     - [15:0] solver busy cycles of the last tracking re-solve (one pin), divided by 256.
    * - 0x08
      - INTERVAL
      - RW

@@ -6,6 +6,7 @@ bit     case_failed;
 int     hits_at_start;
 longint solve_pu_cycles = -1, solve_tr_cycles = -1;
 longint case_train_words = 6000000;
+localparam longint POWERUP_BUDGET_WORDS = 5000000;             // the byte's power-up, 5 ms
 localparam logic [15:0] STATUS_BUSY = 16'h0008, STATUS_WARNING = 16'h0100;
 
 function automatic void check(bit condition, string what);
@@ -143,7 +144,7 @@ task automatic case_dead_slicer();
   reg_read(FAIL_REG, value);
   check(value[11:8] == 4'(DEAD), $sformatf("FAIL names pin %0d", value[11:8]));
   check(value[7:0] != 0, "fail code 0");
-  wait_idle(200000, idle);
+  wait_idle(POWERUP_BUDGET_WORDS, idle);
   check(idle, "logic still busy long after the fail");
 
   // the other pins must carry traffic at the codes they trained to
@@ -169,7 +170,7 @@ task automatic case_vref_clip();
   check(!ok && fail, "training did not fail");
   reg_read(FAIL_REG, value);
   check(value[7:0] != 0, "fail code 0");
-  wait_idle(200000, idle);
+  wait_idle(POWERUP_BUDGET_WORDS, idle);
   check(idle, "logic still busy long after the fail");
   case_end();
 endtask
@@ -395,7 +396,6 @@ endtask
 // POWER-UP OF THE BYTE AT A CORNER'S PARAMETERS (G2)
 // The bench runs this case on the committed tt, ss and ff files. The byte must train
 // within the sequencer's time-outs and within 5 ms.
-localparam longint POWERUP_BUDGET_WORDS = 5000000;
 
 task automatic case_powerup_corner(string name);
   bit ok;

@@ -371,12 +371,14 @@ module cursor_est (
   assign mended_six = 12'(sum_six >>> 1);
   assign cursors = cursor_hold;
 
-  always_comb begin
-    levels[0 +: 12] = rail_low;
-    levels[12 +: 12] = level_one == 7'd0 || level_one == 7'd127 ? mended_one : {2'b0, level_one, 3'b0};
-    for (int c = 2; c <= 5; c++) levels[12 * c +: 12] = {2'b0, level_hold[7 * (c - 1) +: 7], 3'b0};
-    levels[72 +: 12] = level_six == 7'd0 || level_six == 7'd127 ? mended_six : {2'b0, level_six, 3'b0};
-    levels[84 +: 12] = rail_high;
+  // registered, so that the rails' adders stay off the solver's paths; they are final at
+  // the edge that raises loaded
+  always_ff @(posedge clk) begin
+    levels[0 +: 12] <= rail_low;
+    levels[12 +: 12] <= level_one == 7'd0 || level_one == 7'd127 ? mended_one : {2'b0, level_one, 3'b0};
+    for (int c = 2; c <= 5; c++) levels[12 * c +: 12] <= {2'b0, level_hold[7 * (c - 1) +: 7], 3'b0};
+    levels[72 +: 12] <= level_six == 7'd0 || level_six == 7'd127 ? mended_six : {2'b0, level_six, 3'b0};
+    levels[84 +: 12] <= rail_high;
   end
 
   assign rounded = (middle + 12'd4) >> 3;

@@ -395,16 +395,31 @@ module desmo_host (
     else show_data <= !tracking || (idle_left <= 7'd61 && idle_left > {1'b0, settle} + 7'd5);
 
   // Register writes reach the bank only while no sequencer runs.
+  // They are registered first, because the port's inputs arrive late in the cycle.
   logic         host_write, unused_write_bit;
+  logic [3:0]   host_pin;
+  logic [2:0]   host_field;
+  logic [14:0]  host_data;
 
-  assign host_write = register_write && !busy;
+  always_ff @(posedge clk)
+    if (!rst_n) begin
+      host_write <= 1'b0;
+      host_pin <= '0;
+      host_field <= '0;
+      host_data <= '0;
+    end else begin
+      host_write <= register_write && !busy;
+      host_pin <= register_pin;
+      host_field <= register_field;
+      host_data <= reg_wdata[14:0];
+    end
   assign unused_write_bit = reg_wdata[15];
 
   pin_bank bank (
     .clk, .rst_n, .init(init_pins), .start_delay, .applying, .show(show_data), .live_mode, .phase_offset,
     .nudge_up, .nudge_down,
     .at_top, .at_bottom,
-    .host_write, .host_pin(register_pin), .host_field(register_field), .host_data(reg_wdata[14:0]),
+    .host_write, .host_pin, .host_field, .host_data,
     .write_pin(seq_set_delay || seq_set_vref ? seq_pin : scan_write_pin),
     .write_delay(scan_write_delay || seq_set_delay), .write_vref(scan_write_vref || seq_set_vref),
     .write_width(scan_write_width), .write_latency(scan_write_latency),

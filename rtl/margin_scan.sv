@@ -132,11 +132,17 @@ module margin_scan (
     return a == b || one_above(a, b) || one_above(b, a);
   endfunction
 
-  // base moved by up or down, held at the range ends
+  // base moved by up or down, held at the range ends; both sums are formed and up picks
+  // one, which keeps it off the carry chains
   function automatic logic [7:0] moved_code(input logic [6:0] base, input logic up, input logic [7:0] by);
-    logic [8:0] sum;
-    sum = up ? {2'b0, base} + {1'b0, by} : {2'b0, base} - {1'b0, by};
-    return {sum[8] || sum[7], sum[8] || sum[7] ? {7{up}} : sum[6:0]};
+    logic [8:0] above, below;
+    logic       over, under;
+    above = {2'b0, base} + {1'b0, by};
+    below = {2'b0, base} - {1'b0, by};
+    over = above[8] || above[7];
+    under = below[8] || below[7];
+    if (up) return {over, over ? 7'h7f : above[6:0]};
+    return {under, under ? 7'h00 : below[6:0]};
   endfunction
 
   // every searcher of an axis at the centre, untested

@@ -152,7 +152,7 @@ module pin_bank (
   // Each pin registers its own selects, because one mode flop fanned out to every live
   // code bit took a third of the cycle in buffers.
   logic [8:0] follow_e, follow_o;                      // VREF E, VREF O at the trial code
-  logic [2:0] delay_select [PINS];                     // {applied, mode}
+  logic [3:0] delay_select [PINS];                     // one-hot: trial, search, low, high probe
 
   always_ff @(posedge clk)
     for (int p = 0; p < PINS; p++)
@@ -163,7 +163,8 @@ module pin_bank (
       end else begin
         follow_e[p] <= applying[p] && !live_mode[1];
         follow_o[p] <= applying[p] && live_mode == TRIAL;
-        delay_select[p] <= {applying[p], live_mode};
+        // one-hot with applying, so that synthesis merges no pin's selects with another's
+        delay_select[p] <= {4{applying[p]}} & (4'd1 << live_mode);
       end
 
   // Each pin's search and probe targets are registered ahead of use, which keeps the
@@ -231,13 +232,11 @@ module pin_bank (
       logic [7:0] gap;
       logic       far;
       base = shown_delay[7 * p +: 7];
-      case (delay_select[p])
-        {1'b1, TRIAL}: target = trial_delay;
-        {1'b1, SEARCH}: target = search_target;
-        {1'b1, PROBE_HIGH}: target = high_target[7 * p +: 7];
-        {1'b1, PROBE_LOW}: target = low_target[7 * p +: 7];
-        default: target = base;
-      endcase
+      target = base;
+      if (delay_select[p][TRIAL]) target = trial_delay;
+      if (delay_select[p][SEARCH]) target = search_target;
+      if (delay_select[p][PROBE_LOW]) target = low_target[7 * p +: 7];
+      if (delay_select[p][PROBE_HIGH]) target = high_target[7 * p +: 7];
       now = delay[7 * p +: 7];
       gap = {1'b0, target} - {1'b0, now};
       far = gap[7] ? !gap[6] : gap[6] && gap[5:0] != 6'd0;

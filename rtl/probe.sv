@@ -134,6 +134,8 @@ module probe #(
   // SETTLING TABLE
   // Words for a move of fewer than 2^bits codes, taken from SETTLE a cycle ahead: held at
   // three words or more, and as the words a slot keeps for its restore (two more, or four).
+  // Two stages, because the platform's adders ripple: the words first, then the tables.
+  logic [6:0] settle_table [8];
   logic [6:0] restore_table [8];
   logic [6:0] settle_three [8];
   logic [6:0] full_three;
@@ -141,13 +143,13 @@ module probe #(
   always_ff @(posedge clk)
     for (int bits = 0; bits < 8; bits++)
       if (!rst_n) begin
+        settle_table[bits] <= 7'd16;
         restore_table[bits] <= 7'd18;
         settle_three[bits] <= 7'd16;
       end else begin
-        logic [6:0] words;
-        words = settle_words(settle, 3'(bits));
-        restore_table[bits] <= words < 7'd2 ? 7'd4 : words + 7'd2;
-        settle_three[bits] <= at_least_three(words);
+        settle_table[bits] <= settle_words(settle, 3'(bits));
+        restore_table[bits] <= settle_table[bits] < 7'd2 ? 7'd4 : settle_table[bits] + 7'd2;
+        settle_three[bits] <= at_least_three(settle_table[bits]);
       end
 
   always_ff @(posedge clk)

@@ -88,19 +88,16 @@ module regs #(
     end
 
   // SOLVE CYCLES AND SWAPS
-  // Power-up solves add up until training ends; tracking solves are summed over nine
-  // re-solves, one byte.
+  // Power-up solves add up until training ends; a tracking re-solve is one pin's.
   logic [23:0] solve_cycles;
   logic [15:0] solve_pu, solve_tr;
   logic [7:0]  swaps;
-  logic [3:0]  solves;
   logic        trained_before;
 
   always_ff @(posedge clk)
     if (!rst_n || train) begin
       solve_cycles <= '0;
       solve_pu <= '0;
-      solves <= '0;
       swaps <= '0;
       trained_before <= 1'b0;
       if (!rst_n) solve_tr <= '0;
@@ -109,16 +106,14 @@ module regs #(
       if (trained && !trained_before) begin
         solve_pu <= solve_cycles[23:8];
         solve_cycles <= '0;
-      end else if (tracking && solver_done && solves == 4'd8) begin
+      end else if (tracking && solver_done) begin
         solve_tr <= solve_cycles[23:8];
         solve_cycles <= '0;
-        solves <= '0;
       end else begin
         if (solver_busy && solve_cycles != 24'hffffff) begin
           solve_cycles[11:0] <= solve_cycles[11:0] + 12'd1;
           if (solve_cycles[11:0] == 12'hfff) solve_cycles[23:12] <= solve_cycles[23:12] + 12'd1;
         end
-        if (tracking && solver_done) solves <= solves + 4'd1;
       end
       if (swap && swaps != 8'hff) swaps <= swaps + 8'd1;
     end

@@ -132,11 +132,12 @@ module tracker (
   // it moved in the round before, when the eye has left both probes behind and it moves
   // on. A centre that would pass a range end stays there, raises fail and is held.
   // Re-centres, rescans and refreshes each serve one pin and keep it until they end.
-  // Between rounds the refresh goes on a value at a time; rescan points take the slots
-  // while the solves hold the kept values, and take turns with the refresh while a
-  // requested rescan is pending. Each step's time-out counts words of granted slots.
+  // Between rounds the refresh goes on a value at a time, and rescan points take the
+  // slots while a solve holds the kept values. A requested rescan runs ahead of the
+  // refresh until every pin has been rescanned. Each step's time-out counts words of
+  // granted slots.
   logic [3:0]  state;
-  logic        issued, work_turn;
+  logic        issued;
   logic        moved;                                 // the last round moved a pin
   logic        chasing;                               // and moved it the same way as the round before
   logic [1:0]  probe_step;                            // low UI, low PRBS, high UI, high PRBS
@@ -185,7 +186,6 @@ module tracker (
       state <= IDLE;
       issued <= 1'b0;
       probe_step <= '0;
-      work_turn <= 1'b0;
       moved <= 1'b0;
       chasing <= 1'b0;
       held <= '0;
@@ -273,7 +273,7 @@ module tracker (
 
           CHOOSE:
             if ((chasing || grants >= (moved ? REPROBE_GRANTS : PROBE_GRANTS)) && following != 9'd0) state <= PROBE;
-            else if (requested && work_turn && (owed != 9'd0 || scan_held)) state <= RESCAN;
+            else if (requested && (owed != 9'd0 || scan_held)) state <= RESCAN;
             else if (solve_idle) state <= REFRESH;
             else if (owed != 9'd0 || scan_held) state <= RESCAN;
             else if (following != 9'd0) state <= PROBE;
@@ -285,7 +285,6 @@ module tracker (
               if (!measure_busy) refresh_pin <= measure_pins;
             end else if (measure_done || measure_holding) begin
               issued <= 1'b0;
-              work_turn <= 1'b1;
               if (measure_done) refresh_pin <= after(following, refresh_pin);
               if (measure_done && measure_failed != 9'd0) begin
                 line_failed <= 1'b1;
@@ -301,7 +300,6 @@ module tracker (
               if (scan_ready || scan_held) issued <= 1'b1;
             end else if (scan_done || scan_held) begin
               issued <= 1'b0;
-              work_turn <= 1'b0;
               if (scan_done && (scan_failed | scan_clipped) != 9'd0) begin
                 line_failed <= 1'b1;
                 line_code <= {RESCAN, scan_failed != 9'd0 ? scan_reason : LIMIT};

@@ -27,8 +27,8 @@ CASES = (["scan_step_start", "scan_step_middle", "scan_step_end", "short_slots",
 
 # A case that fails stays in and runs, and is reported as a listed miss rather than a failure.
 LISTED_MISSES = {
-    "table_swaps": "a 2-D rescan can hold the tracker through the 120,000-word ramp; at seeds 2 to 5 "
-                   "the case passes on two, with the logic before the four-word count window and after it",
+    "table_swaps": "no table swap within the 120,000-word ramp or the 100,000 words after the step, "
+                   "which were sized for logic that refreshed and re-solved the nine pins together",
 }
 
 

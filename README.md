@@ -91,13 +91,9 @@ ramp and the step, so tracking finds nothing to change.
 | power-up solve of the byte (cycles) | 111,952 | 250,000 | `logic` bench |
 | tracking re-solve (cycles) | 43,216 | 100,000 | `logic` bench |
 | slicer offset after VREF training, worst of 20 seeds (mV) | 4.08 tt, 5.47 ss, 4.94 ff | at most 10 | `slicer_offset` bench (transistor schematic) |
-| desmo_host cells at ss | 36,034 | 6,000 (plan) | `make synth` (yosys, ss Liberty, Kogge-Stone adders) |
-| worst setup slack at ss, 5% derate (ns) | +0.043 (clk), +0.031 (clk2x) | 0 | `make synth` (OpenSTA) |
+| desmo_host cells at ss | 29,606, of which 4,439 flops | 18,000 (plan; `logic_cells` in `signoff/pending`) | `make synth` (the kit flow's own synthesis) |
+| worst setup slack at ss, 5% derate (ns) | +0.002 | 0 | `make synth` (OpenSTA on the flow's netlist) |
 | worst hold slack at ss (ns) | +0.069 | 0 | `make synth` |
-
-The three `make synth` rows are from the logic before the probe's four-word count
-window and the margin scan's repeat retry; `make synth` has not been run on
-the present logic.
 
 ### Blocks
 
@@ -146,8 +142,9 @@ make test     # unit tests and block benches at tt, beside signoff run signoff/d
 `make` builds the Python environment (`requirements.txt`), regenerates the
 channel netlist and builds the model around the logic (Verilator). `make
 benches` runs every block bench at tt (`CORNER=ss` for another corner, `WIRE=2`
-for doubled wire loads), `make synth` synthesises the logic at the slow corner
-and times it, `make plots` redraws the plots, and `make crossed` and `make
+for doubled wire loads), `make synth` runs the kit flow's own synthesis of the
+logic ($FLOW_HOME, `flow/config.mk`) and times its netlist with OpenSTA at the
+slow corner with the 5% derate, `make plots` redraws the plots, and `make crossed` and `make
 strobe-seeds` run the crossed corners and the 20-seed strobe path outside CI.
 
 `make wire2` runs the transistor lane, slicer_offset and every block bench at
@@ -187,7 +184,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed in
 | `benches/` | a plain ngspice bench for each block, run by `tools/run_bench.py` |
 | `rtl/` | the logic, one module a file (`doc/logic.rst`, `doc/registers.rst`) |
 | `model/` | the real-number model and the logic bench around `desmo_host` (`doc/model.rst`, `doc/logic_bench.rst`) |
-| `flow/` | synthesis script and constraints for the logic |
+| `flow/` | the kit flow's configuration and constraints for the logic, and the script that runs its synthesis |
 | `tools/` | the command benches (`corner.py`: lane, model, logic, slicer_offset, characterise), characterisation, parameters, lane, reference solver, measurements, plots |
 | `tests/` | unit tests; `tests/rtl/` testbenches, `tests/cases/` own inputs, `tests/faults/` planted faults |
 | `signoff/` | the configuration, the locked limits and the pending list |
