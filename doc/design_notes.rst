@@ -665,6 +665,23 @@ Lane bench
   drives the strobe path from bench sources, whose edges differ from the
   line's. The pulse deck measures the same path in the slice at code 64, and
   the difference (under 3 ps at every corner) moves every code's delay.
+* **No operating point at ff with the shared engine's codes.** With the
+  shared engine the logic trained the ff lane to delay 37 (36 before), VREF
+  64 and 68, two-level drive, and the lane deck stopped at its operating
+  point with KLU and with Sparse: the pivot failed on the internal drain
+  node of the delay line's PMOS load capacitors (ncap_p, drain, source and
+  bulk on vdd_rx), and the transient ended at its first point on the supply
+  network's nodes. The same deck at codes 0, 38 and 64 stopped too, and only
+  36 found its point, by the transient operating point. Larger rshunt (1 GΩ)
+  and gmin, gear integration, supply ramps in optran and longer optran runs
+  did not help (each tried on the CI run's deck, OP only). The Sparse retry
+  had not run either: ngspice exits 1 when the point fails and no vector is
+  written, and the retry looked for the failure in the message only. The
+  bench now reads the log the message names, and as its last attempt starts
+  the deck from zero state (``uic``), every node at 0 V with the supplies
+  applied at time zero; the slice then has its startup and lead, 4 ns,
+  before the preamble, whose errors must be zero. The operating-point sweep
+  over every crossing and code is still to be built (``review_f5``).
 
 CI
 --

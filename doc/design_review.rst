@@ -361,7 +361,8 @@ Review of the logic, the model and the corners
    * - F5
      - Two decks stop at their operating point at legal crossings.
      - high
-     - Open.
+     - Open. The lane bench starts a deck whose operating point is not
+       found from zero state (the ff lane of CI needed it).
      - ``review_f5`` in ``signoff/pending``
    * - F6
      - The lane fell back to the reference solver when the model was not

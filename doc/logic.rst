@@ -340,9 +340,9 @@ Measured on the model
 ---------------------
 
 The figures below are from the real-number model (``doc/model.rst``) around the logic,
-not from transistors, on the three-point ``tests/cases/model_tt.params``. Cases come from
-``desmo_bench +params=tests/cases/model_tt.params +mode=case +case=NAME`` and the long
-run from ``+mode=long`` with its defaults.
+not from transistors. The cases ran in the ``logic`` bench of the CI run of commit
+df592d3 on the three-point ``tests/cases/model_tt.params`` (``powerup_ss`` and
+``powerup_ff`` on their own corner's file), seed 1. A word is one clk cycle.
 
 .. list-table::
    :header-rows: 1
@@ -351,25 +351,27 @@ run from ``+mode=long`` with its defaults.
    * - figure
      - value
    * - power-up of the byte, 15 start codes
-     - 192,661 to 209,128 words
+     - 350,066 to 433,384 words
+   * - power-up of the byte at the first point of the tt, ss and ff files
+     - 366,296, 464,441 and 299,838 words
    * - SOLVE_PU, 15 start codes
-     - 97,664 to 110,256 cycles
-   * - SOLVE_TR, scan step cases
-     - 30,720 to 40,736 cycles
+     - 268,288 to 349,952 cycles
+   * - SOLVE_TR, largest of the cases (one pin's re-solve)
+     - 22,784 cycles
+   * - requested rescan of the byte in 64-word slots (``short_slots``)
+     - 1,310,530 words
    * - logic bench cases
-     - 27 of 28 pass (``table_swaps`` fails), 838 CPU-s in all
-   * - long run: errors, bits of the worst pin
-     - 0 errors, 8,096,712 bits
-   * - long run: scan error steps, with the applied noise
-     - 0 (no wrong verdict in 2,206 points)
-   * - long run: table swaps in the ramp, after the step
-     - 3 and 4
+     - 31 of 32 pass (``table_swaps`` fails, a listed miss), 1,206 CPU-s in all
 
 Synthesis
 ---------
 
-``make synth`` maps ``desmo_host`` at the slow corner and times it with OpenSTA with a
-5% derate (``flow/synth.sh``). The run on the present sources gave the figures below.
+``make synth`` runs the kit flow's own synthesis of ``desmo_host`` (``flow/synth.sh``
+with ``flow/config.mk``), whose adder mapping builds every carry as a ripple of FAx1
+cells, and times its netlist with OpenSTA at the slow corner with the 5% derate. The
+run on the present sources gave the figures below. A run of the same synthesis that
+keeps the hierarchy (``SYNTH_HIERARCHICAL=1``, 30,574 cells in all) splits them by
+module.
 
 .. list-table::
    :header-rows: 1
@@ -378,28 +380,48 @@ Synthesis
    * - figure
      - value
    * - cells
-     - 36,034, of which 6,646 flops
-   * - setup slack, clk and clk2x
-     - +0.043 ns and +0.031 ns
+     - 29,606, of which 4,439 flops
+   * - setup slack, worst of clk and clk2x
+     - +0.002 ns
    * - hold slack
      - +0.069 ns
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - module (hierarchical run)
+     - cells
+   * - ``pin_bank``
+     - 8,128
+   * - ``margin_scan``
+     - 4,790
+   * - ``desmo_host`` itself (data paths of the nine pins, the engine's command)
+     - 4,707
+   * - ``ds_solver``
+     - 3,923
+   * - ``probe``
+     - 3,275
+   * - ``cursor_est``
+     - 2,264
+   * - ``tracker``
+     - 1,736
+   * - ``regs``
+     - 1,111
+   * - ``seq``
+     - 640
 
 Known limits
 ------------
 
-- The design is far over its area budget of 6,000 cells. ``ds_solver`` alone takes
-  6,224, and the control and data path keep their per-pin state in flops for byte-wide
-  work: ``pin_bank`` 7,446 cells, ``cursor_est`` 6,530, ``margin_scan`` 6,297,
-  ``probe`` 3,166, ``tracker`` 1,427, ``regs`` 820, ``seq`` 473 and the data path 2,777
-  (each module synthesised alone, before adders were mapped to Kogge-Stone carries).
-  Three changes were synthesised on copies of earlier sources, from 34,084 cells:
-  keeping one pin's values in ``cursor_est`` and refreshing one pin at a time in
-  tracking (30,519 cells, at nine times the refresh time), then one PRBS generator for
-  the byte (30,331), then one trial register a pin for the delay or slicer O's VREF
-  (30,183). None of them is in the design.
-- Setup is met with little margin (+43 ps at 1 GHz), and ABC moves such paths by tens
-  of picoseconds between near-equal netlists. The routed flow's own timing is what
-  counts.
+- The design is over the plan's 18,000 cells. Most of what is left is per pin: the
+  pin bank keeps data, shown and live codes, probe targets and a VREF move measure for
+  each of the nine pins, and the data paths are nine copies.
+- Setup is met with little margin, and ABC moves the worst path by tens of picoseconds
+  between near-equal netlists (from −0.053 to +0.015 ns in the runs that led to the
+  present sources). The routed flow's own timing is what counts.
+- A requested rescan of the byte takes the pins one after another, about 1.3 ms of the
+  model's 64-word slots (``short_slots``), and the refresh waits for it.
 - The logic counts every word of a point, over several slots, while the last run at the
   point's codes may be shorter than a PRBS7 period when a large VREF move eats the slot.
 - A VREF edge that lies just past code 127 is measured at code 126 or 127 (the noise

@@ -341,23 +341,55 @@ class FakeRunner:
         return job
 
 
+def deck_of(klu, from_zero):
+    return {"klu": klu, "zero": from_zero}
+
+
 def test_lane_runs_again_with_sparse_when_klu_finds_no_operating_point():
     runner = FakeRunner(["lane.log: Error: Transient op failed, timestep too small", None])
-    job = lane.run_lane(runner, lambda klu: {"klu": klu}, log=lambda text: None)
-    assert job == {"klu": False}
+    job = lane.run_lane(runner, deck_of, log=lambda text: None)
+    assert job == {"klu": False, "zero": False}
     assert [deck["klu"] for deck in runner.decks] == [True, False]
+
+
+def test_lane_starts_from_zero_when_neither_solver_finds_the_operating_point():
+    runner = FakeRunner(["lane.log: Error: Transient op failed, timestep too small",
+                         "lane.log: Error: The operating point could not be simulated successfully.", None])
+    job = lane.run_lane(runner, deck_of, log=lambda text: None)
+    assert job == {"klu": True, "zero": True}
+    assert [deck["zero"] for deck in runner.decks] == [False, False, True]
+
+
+def test_lane_reads_the_operating_point_failure_from_the_log(tmp_path):
+    log = tmp_path / "lane.log"
+    log.write_text("Error: Transient op failed, timestep too small\nNo. of Data Rows : 0\n")
+    runner = FakeRunner([f"ngspice exit 1, see {log}", None])
+    assert lane.run_lane(runner, deck_of, log=lambda text: None) == {"klu": False, "zero": False}
+    log.write_text("Error: no such vector dq_rx\n")
+    with pytest.raises(spice.SimError):
+        lane.run_lane(FakeRunner([f"ngspice exit 1, see {log}"]), deck_of, log=lambda text: None)
 
 
 def test_lane_stands_on_klu_when_it_runs():
     runner = FakeRunner([None])
-    assert lane.run_lane(runner, lambda klu: {"klu": klu}, log=lambda text: None) == {"klu": True}
+    assert lane.run_lane(runner, deck_of, log=lambda text: None) == {"klu": True, "zero": False}
 
 
 @pytest.mark.parametrize("errors", [["lane.log: analysis did not finish"],
-                                    ["lane.log: Error: Transient op failed", "lane.log: Error: singular matrix"]])
+                                    ["lane.log: Error: Transient op failed", "lane.log: Error: singular matrix"],
+                                    ["lane.log: Error: Transient op failed"] * 2
+                                    + ["lane.log: doAnalyses: TRAN: Timestep too small; initial timepoint"]])
 def test_lane_fails_on_any_other_stop(errors):
     with pytest.raises(spice.SimError):
-        lane.run_lane(FakeRunner(errors), lambda klu: {"klu": klu}, log=lambda text: None)
+        lane.run_lane(FakeRunner(errors), deck_of, log=lambda text: None)
+
+
+def test_lane_deck_from_zero_skips_the_operating_point(tmp_path):
+    point = ch.points_of(ch.local_setup("tt", None, tmp_path), 1)[0]
+    table = np.array([7 if (index >> 2) & 1 else 0 for index in range(16)])
+    training = {"delay": 64, "vref_e": 64, "vref_o": 64}
+    deck = lane.lane_job(point, table, training, 80e-12, lane.lane_bits(), from_zero=True).text
+    assert any(line.startswith("tran ") and line.endswith(" uic") for line in deck.splitlines())
 
 
 def test_lane_deck_names_its_solver(tmp_path):

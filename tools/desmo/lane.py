@@ -227,7 +227,7 @@ def slice_and_channel():
             + ch.channel() + "cq_e q_e 0 1f\ncqb_e qb_e 0 1f\ncq_o q_o 0 1f\ncqb_o qb_o 0 1f\n")
 
 
-def lane_job(point, table, training, launch, bits, supply="network", klu=True):
+def lane_job(point, table, training, launch, bits, supply="network", klu=True, from_zero=False):
     if supply not in SUPPLY_MODELS:
         raise ValueError(f"supply is one of {', '.join(SUPPLY_MODELS)}")
     vdd = point.vdd
@@ -240,28 +240,43 @@ def lane_job(point, table, training, launch, bits, supply="network", klu=True):
             + ch.code_sources("ve", training["vref_e"], vdd)
             + ch.code_sources("vo", training["vref_o"], vdd))
     tstop = START + WORD * (len(codes) / 4 + 2)
-    deck = point.deck("lane", body, ch.transient(tstop), LANE_PROBES, gmin=False, klu=klu, options=LANE_OPTIONS)
+    analysis = ch.transient(tstop) + (" uic" if from_zero else "")
+    deck = point.deck("lane", body, analysis, LANE_PROBES, gmin=False, klu=klu, options=LANE_OPTIONS)
     return ch.Job(point, "lane", deck, LANE_PROBES, tstop)
 
 
+def op_failed(error):
+    """Whether a lane deck stopped at its operating point, from the message or the log it names."""
+    text = str(error)
+    if OP_FAILURE.search(text):
+        return True
+    # ngspice exits 1 when the point fails and the analysis writes no vectors
+    named = re.search(r"see (\S+\.log)$", text)
+    return bool(named and Path(named.group(1)).is_file()
+                and OP_FAILURE.search(Path(named.group(1)).read_text(errors="replace")))
+
+
 def run_lane(runner, make_job, log=print):
-    """The lane deck with KLU, and once more with Sparse if KLU cannot find its operating point.
+    """The lane deck with KLU, once more with Sparse if KLU cannot find its operating point,
+    and then from zero state if neither can.
 
     At tt on the delay line of 32 taps (codes 69, 67, 67, two-level drive) KLU's
     transient operating point stopped at its first step even with rshunt, while
-    Sparse found it. Any other failure stands.
+    Sparse found it. At ff (codes 37, 64, 68) both stopped on the delay line's
+    MOS-capacitor nodes. From zero state every node starts at 0 V with the supplies
+    applied at time zero, and the slice has the startup and the lead, 4 ns, to settle
+    before the preamble, whose errors must be zero. Any other failure stands.
     """
-    job = make_job(True)
-    try:
-        runner.finish(job, runner.submit(job))
-        return job
-    except spice.SimError as error:
-        if not OP_FAILURE.search(str(error)):
-            raise
-        log(f"lane deck found no operating point with KLU ({error}); running it with Sparse")
-    job = make_job(False)
-    runner.finish(job, runner.submit(job))
-    return job
+    attempts = ((True, False, "KLU"), (False, False, "Sparse"), (True, True, "zero state"))
+    for number, (klu, from_zero, name) in enumerate(attempts):
+        job = make_job(klu, from_zero)
+        try:
+            runner.finish(job, runner.submit(job))
+            return job
+        except spice.SimError as error:
+            if not op_failed(error) or number == len(attempts) - 1:
+                raise
+            log(f"lane deck found no operating point with {name} ({error}); running it with {attempts[number + 1][2]}")
 
 
 # DECISIONS AND COMPARE
@@ -416,8 +431,9 @@ def run(setup, command, runner=None, log=print, standin=False, supply="network")
     runner_own = runner is None
     runner = runner or ch.Runner()
     try:
-        job = run_lane(runner, lambda klu: lane_job(point[0], training["table"], training,
-                                                    details["launch_ps"] * PS, bits, supply, klu), log)
+        job = run_lane(runner, lambda klu, from_zero: lane_job(point[0], training["table"], training,
+                                                               details["launch_ps"] * PS, bits, supply, klu,
+                                                               from_zero), log)
     finally:
         if runner_own:
             runner.close()

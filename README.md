@@ -72,24 +72,28 @@ estimates of the model with 1.55 ps rms jitter and 3.1 mV rms noise.
 | figure | tt | ss | ff | ss wire 2 | limit |
 |---|---|---|---|---|---|
 | long run errors, nine pins | 0 | 0 | 0 | 0 | 0 |
-| bits checked, smallest pin | 8.4 million | 7.1 million | 5.8 million | 6.8 million | at least 2 million |
-| smallest scanned eye width (UI) | 0.846 | 0.802 | 0.854 | 0.817 | at least 0.35 |
-| scan edges against the model's eye (steps) | 1 | 1 | 0 | 1 | at most 2 |
+| bits checked, smallest pin | 21.2 million | 20.9 million | 19.9 million | 20.7 million | at least 2 million |
+| smallest scanned eye width (UI) | 0.841 | 0.820 | 0.858 | 0.817 | at least 0.35 |
+| scan edges against the model's eye (steps) | 0 | 1 | 1 | 1 | at most 2 |
 | failed checks of the run; assertion hits | 0; 0 | 0; 0 | 0; 0 | 0; 0 | 0; 0 |
 | jitter and noise applied (rms) | 1.550 ps, 3.100 mV | 1.550 ps, 3.100 mV | 1.550 ps, 3.100 mV | 1.550 ps, 3.100 mV | at least 1.5 ps, 3 mV |
-| eye width at 1e-15, estimate (UI) | 0.695 | 0.635 | 0.747 | | at least 0.3 (stretch) |
-| strobe jump at the supply step, nine pins (ps) | +18.3 to +19.3 | −27.0 to −20.0 | +9.6 to +9.9 | | |
-| table swaps logged (in the ramp, after the step) | 35 (3, 6) | 23 (2, 5) | 9 (0, 0) | | |
+| eye width at 1e-15, estimate (UI) | 0.699 | 0.656 | 0.746 | 0.672 | at least 0.3 (stretch) |
+| strobe jump at the supply step, nine pins (ps) | +18.3 to +19.3 | −26.9 to −20.0 | +9.6 to +9.9 | −28.5 to −27.5 | |
+| power-up of the byte (cycles); SOLVE_PU | 410,024; 328,192 | 464,441; 383,232 | 299,838; 215,552 | 521,982; 443,392 | 5 ms |
+| table swaps logged (in the ramp, after the step) | 10 (0, 1) | 9 (0, 0) | 9 (0, 0) | 10 (1, 0) | |
 
-At ff every swap is at power-up: the solved tables stay two-level across the
-ramp and the step, so tracking finds nothing to change.
+Nine of the swaps at each corner are power-up's. With the pins refreshed and
+re-solved in turn, and a requested rescan of the byte ahead of the refresh,
+few tables change in the model's 0.2 ms ramp and after the step.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| logic bench cases | 27 of 28 pass, table_swaps a listed miss | no failure outside the listed misses | `logic` bench (model, `tests/cases/model_tt.params`) |
+| logic bench cases | 31 of 32 pass, table_swaps a listed miss | no failure outside the listed misses | `logic` bench (model, `tests/cases/model_tt.params`) |
 | outputs unknown after reset | 0 of 13 | 0 | `logic` bench, Icarus reset test |
-| power-up solve of the byte (cycles) | 111,952 | 250,000 | `logic` bench |
-| tracking re-solve (cycles) | 43,216 | 100,000 | `logic` bench |
+| power-up of the byte at tt, ss, ff (cycles) | 366,296, 464,441, 299,838 | 5,000,000 (5 ms) | `logic` bench, `powerup_tt`, `powerup_ss`, `powerup_ff` |
+| largest power-up solve of the byte (cycles) | 383,232 | | `logic` bench |
+| largest tracking re-solve, one pin (cycles) | 22,784 | 100,000 | `logic` bench |
+| requested rescan of the byte in 64-word slots (cycles) | 1,310,530 | | `logic` bench, `short_slots` |
 | slicer offset after VREF training, worst of 20 seeds (mV) | 4.08 tt, 5.47 ss, 4.94 ff | at most 10 | `slicer_offset` bench (transistor schematic) |
 | desmo_host cells at ss | 29,606, of which 4,439 flops | 18,000 (plan; `logic_cells` in `signoff/pending`) | `make synth` (the kit flow's own synthesis) |
 | worst setup slack at ss, 5% derate (ns) | +0.002 | 0 | `make synth` (OpenSTA on the flow's netlist) |
