@@ -5,7 +5,8 @@ The slice is one DQ and its forwarded strobe of the host write side, from
 the four 2 GHz clock phases and the quarter-rate code bits to the two slicer
 decisions at the far end of the 4 mm interposer line. Every figure here is
 from the transistor schematic in ngspice with estimated wire loads and no
-extracted layout. Where matching matters the receiver carries seed 1 of the
+extracted layout, except the model's eye height beside the lane and the
+Logic section. Where matching matters the receiver carries seed 1 of the
 15 mV threshold mismatch. A lane run compares 127 PRBS7 bits, which shows
 that the eye is open and says nothing about a low error rate.
 
@@ -90,33 +91,41 @@ without cross pairs (``benches/rx_strobe.sp``, seed 1, run by
 Lane
 ----
 
-From one ``signoff run signoff/desmo.toml`` on the schematic, before the
-logic was built. The table and codes came from the reference solver and the
-lane bench's own characterisation at each corner. The lane now runs the
-logic's table and codes on the supply network; its present figures are in the
-README's transistor lane table (eye height 491, 339, 696 and 239 mV at tt, ss,
-ff and ss with wire 2, CI run of commit d0c2a3d) and in the wire-2 table below.
+From the ``lane`` bench in the ``signoff run`` of the clean-clone CI run of
+commit 3cdc777, on the schematic with seed 1. Each corner is characterised at
+its own conditions, the logic is trained on the model of that
+characterisation, and the transistor lane runs the logic's table, strobe
+delay code and VREF codes, at the latency and slicer mapping of the logic's
+alignment, on the supply network. The model's eye height is for the same
+bits, instants and neighbours.
 
 ============================================ ======= ======= ======= ========= ======================
 figure                                       tt      ss      ff      ss wire 2 limit
 ============================================ ======= ======= ======= ========= ======================
 PRBS7 errors in 127 compared bits            0       0       0       0         0 at every corner
-eye height at the slicer input (mV)          490     316     688     314       at least 180 at ss
-eye width at the slicer input (UI)           0.914   0.904   0.924   0.898     at least 0.55 at ss
-energy, both supplies (pJ/bit)               0.704   0.637   0.750   0.650     at most 2.7 at tt
-eye height predicted by superposition (mV)   528     386     714     385
-strobe delay code chosen                     78      51      50      65
-VREF codes chosen (even, odd)                67, 60  63, 60  60, 70  62, 61
-raw slicer offset, seed 1, even (mV)         −4.6    −4.5    −4.5    −4.5
-raw slicer offset, seed 1, odd (mV)          −12.1   −13.0   −12.0   −13.0
-strobe path delay, code 0 (ps)               94      124     76      144
-strobe path delay, code 127 (ps)             446     584     365     707
+errors in the 16-bit preamble                0       0       0       0         0
+eye height at the slicer input (mV)          457.2   339.0   692.8   286.2     at least 180 at ss
+eye width at the slicer input (UI)           0.912   0.900   0.934   0.848     at least 0.55 at ss
+energy, both supplies (pJ/bit)               0.769   0.644   0.745   0.666     at most 2.7 at tt
+model eye height against the lane (%)        0.11    3.11    0.60    1.08      at most 20
+droop at vdd_tx (mV)                         1.65    1.43    2.44    1.49
+strobe-path jitter, peak-to-peak (ps)        2.24    3.23    1.80    3.29
+worst slicer clock edge from its curve (ps)  1.5     1.9     8.5     2.4       UI/4 (map)
+strobe delay code                            68      74      37      54
+VREF codes (even, odd)                       67, 66  62, 69  64, 68  61, 69
+latency (UI)                                 30      29      31      29
 ============================================ ======= ======= ======= ========= ======================
 
-The table is two-level drive at tt and ff. At ss and at ss with doubled wire
-loads it is 1 1 0 0 7 7 6 6 (entries for histories 000 to 111, then their
-complements): one code off a repeated bit, full drive on the first bit after
-a transition.
+The table is 1 1 0 0 7 7 6 6 (entries for histories 000 to 111, then their
+complements) at tt and ss, two-level drive at ff, and 1 1 0 0 7 7 5 5 at ss
+with doubled wire loads. At tt the solved table gives 457 mV where the lane
+of an earlier run gave 491 mV with two-level drive at nearly the same codes;
+whether the logic keeps a solved table that its measured eye does not favour
+is open work (``review_f9`` in ``signoff/pending``). At ff neither KLU nor
+Sparse found the deck's operating point at delay 37, and the deck ran from zero
+state (``doc/design_notes.rst``, Lane bench); its slicer clocks sit 8.5 ps
+from their characterised curves at worst, against 1.5 to 2.4 ps where the
+deck started from its operating point.
 
 Supply network
 --------------
@@ -300,6 +309,47 @@ How each margin moves when every wire load doubles:
   DAC move by under 0.15 ps, 0.15 ps and 0.1%. The slicer offsets left after
   VREF training move by up to 1.5 mV either way, as their seeds fall on
   other trim codes.
+
+Logic
+-----
+
+The logic's figures are from the kit flow's synthesis and from the real-number
+model around the logic, not from transistors. Cells and slack are from
+``make synth`` on commit df592d3 (the logic of 3cdc777), the cycles from the
+``logic`` bench of the CI run of 3cdc777 on the committed characterisations
+(seed 1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 30 20
+
+   * - figure
+     - value
+     - budget
+   * - desmo_host cells (flops)
+     - 29,606 (4,439)
+     - 18,000
+   * - worst setup slack at ss, 5% derate (ns)
+     - +0.002
+     - 0
+   * - worst hold slack at ss (ns)
+     - +0.069
+     - 0
+   * - power-up of the byte on the tt, ss and ff files (cycles)
+     - 366,296, 464,441 and 299,838
+     - 5,000,000
+   * - power-up of the byte, 15 start codes (cycles)
+     - 350,066 to 433,384
+     - 5,000,000
+   * - largest power-up solve of the byte (cycles)
+     - 383,232
+     - 
+   * - largest tracking re-solve, one pin (cycles)
+     - 22,784
+     - 100,000
+   * - requested rescan of the byte in 64-word slots (cycles)
+     - 1,310,530
+     - 
 
 CPU time
 --------

@@ -735,3 +735,10 @@ CI
   keeps behaviour) took 33.1 min and 240 CPU-min with every figure the same
   and each deck's CPU about half, so the host's speed varies by more than
   this change moved CI.
+* **CI with the shared engine.** The clean-clone run of df592d3 took 40.9 min
+  and 293 CPU-min and failed on the ff lane's operating point (Lane bench,
+  above), every other row as before. With the zero-state start the run of
+  3cdc777 took 40.3 min and 287 CPU-min: the model's long runs grew from 66
+  to 85 s to 180 to 213 s with the byte's rescans in turn, the logic bench to
+  1,198 CPU-s with the new cases and the serial solves, and the
+  characterisations ran faster than in the runs before.

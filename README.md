@@ -45,20 +45,20 @@ of that characterisation, and runs the transistor lane with the table, strobe
 delay code and VREF codes that the logic found, at the latency and slicer
 mapping of the logic's alignment, on the supply network (package R and L to
 each slice supply, on-die decap). Figures from the `lane` bench in the
-`signoff run` of `.ci/run` on a clean clone of commit d0c2a3d; the CI run of
-bd10f02 and the lanes of `make wire2` on commit 8530adc gave the same
-figures.
+`signoff run` of `.ci/run` on a clean clone of commit 3cdc777. At ff neither
+solver found the deck's operating point and it ran from zero state
+(`doc/datasheet.rst`, Lane).
 
 | figure | tt | ss | ff | ss wire 2 | limit |
 |---|---|---|---|---|---|
 | PRBS7 errors in 127 compared bits (preamble errors) | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 |
-| eye height at the slicer input (mV) | 491 | 339 | 696 | 239 | at least 180 at ss, wire 1 and 2 |
-| eye width at the slicer input (UI) | 0.936 | 0.900 | 0.932 | 0.864 | at least 0.55 at ss, wire 1 and 2 |
-| energy, both supplies (pJ/bit) | 0.706 | 0.642 | 0.745 | 0.662 | at most 2.7 at tt |
-| model eye height against the lane's (%) | 0.02 | 3.11 | 0.74 | 3.00 | at most 20 |
-| droop at vdd_tx (mV); strobe-path jitter, peak-to-peak (ps) | 1.93; 2.54 | 1.43; 3.23 | 2.43; 1.87 | 1.44; 3.19 | |
-| table entries 000 to 111, first half | two-level | 1 1 0 0 7 7 6 6 | two-level | 1 1 0 0 6 7 5 5 | |
-| delay code, VREF codes (E, O), latency (UI) | 69, 67 67, 30 | 74, 64 70, 29 | 36, 64 68, 31 | 54, 61 68, 29 | |
+| eye height at the slicer input (mV) | 457 | 339 | 693 | 286 | at least 180 at ss, wire 1 and 2 |
+| eye width at the slicer input (UI) | 0.912 | 0.900 | 0.934 | 0.848 | at least 0.55 at ss, wire 1 and 2 |
+| energy, both supplies (pJ/bit) | 0.769 | 0.644 | 0.745 | 0.666 | at most 2.7 at tt |
+| model eye height against the lane's (%) | 0.11 | 3.11 | 0.60 | 1.08 | at most 20 |
+| droop at vdd_tx (mV); strobe-path jitter, peak-to-peak (ps) | 1.65; 2.24 | 1.43; 3.23 | 2.44; 1.80 | 1.49; 3.29 | |
+| table entries 000 to 111, first half | 1 1 0 0 7 7 6 6 | 1 1 0 0 7 7 6 6 | two-level | 1 1 0 0 7 7 5 5 | |
+| delay code, VREF codes (E, O), latency (UI) | 68, 67 66, 30 | 74, 62 69, 29 | 37, 64 68, 31 | 54, 61 69, 29 | |
 | characterised strobe codes that pass | 17 of 17 | 17 of 17 | 17 of 17 | 17 of 17 | all |
 
 ### Model and logic
@@ -110,8 +110,8 @@ few tables change in the model's 0.2 ms ramp and after the step.
 | VREF DAC smallest step, ss with passives 20% low (LSB) | | 0.53 | | at least 0.25 | `vref_dac` |
 | channel loss at 4 GHz, 45 Ω ports (dB) | 2.00 | 2.40 | 1.64 | 2.0 ±0.1 at tt | `tests/test_channel.py`, `tools/plot_channel.py` |
 
-At ss the logic's table lowers some levels below full drive (first half
-1 1 0 0 7 7 6 6); at tt and ff the solver on the model keeps two-level drive. With
+At tt and ss the logic's table lowers some levels below full drive (first half
+1 1 0 0 7 7 6 6); at ff the solver on the model keeps two-level drive. With
 every wire load doubled the delay line keeps its steps within 8 ps and passes
 the strobe at every code, and every block bench meets its limits at tt, ss and
 ff, the live code step's in-flight error missing its design point as it does
@@ -196,29 +196,29 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed in
 
 ## CPU time
 
-Measured in the `.ci/run` of commit bd10f02 on a clean clone with an empty
-HOME on this machine (8 cores), with one ngspice thread a run. Bench CPU is
-what each bench printed for its own simulations; it rises when more runs share
-the cores. The figures of every row were the same as in the run of d0c2a3d,
-which the result tables above quote.
+Measured in the `.ci/run` of commit 3cdc777 on a clean clone with an empty
+HOME on this machine (8 cores, `../shared` beside it), with one ngspice thread
+a run. Bench CPU is what each bench printed for its own simulations; it rises
+when more runs share the cores.
 
 | part | CPU |
 |---|---|
-| `make test`'s unit tests (509 tests), beside signoff | 8.0 min wall |
-| lane, one corner: characterisation at one point | 661 to 701 s |
-| lane, one corner: the transistor lane transient | 589 to 785 s |
-| model, one corner: characterisation at three points, six at once | 1,488 to 1,761 s |
-| model, one corner: long run | 66 to 85 s |
-| logic: 28 cases and the reset test, four at a time | 591 s |
-| slicer_offset, one corner: 20 seeds | 8.7 to 9.3 min |
-| `signoff run`, spec check (four lanes, four models, three slicer-offset runs, four delay lines, two live-step runs, logic, DAC) | 44.0 min wall |
-| `signoff run`, faults (three, side by side; the model bench at ss with doubled wire loads the longest) | 5.6 min wall |
-| `.ci/run` whole | 50.7 min wall, 375 CPU-min |
+| `make test`'s unit tests (514 tests), beside signoff | 8.7 min wall |
+| lane, one corner: characterisation at one point | 362 to 379 s |
+| lane, one corner: the transistor lane transient | 375 to 452 s |
+| model, one corner: characterisation at three points, six at once | 1,252 to 1,296 s |
+| model, one corner: long run | 180 to 213 s |
+| logic: 32 cases and the reset test, four at a time | 1,198 s (791 s wall) |
+| slicer_offset, one corner: 20 seeds | 5.7 to 6.2 min |
+| `signoff run`, spec check (four lanes, four models, three slicer-offset runs, four delay lines, two live-step runs, logic, DAC) | 34.2 min wall |
+| `signoff run`, faults (three, side by side; the model bench at ss with doubled wire loads the longest) | 5.4 min wall |
+| `.ci/run` whole | 40.3 min wall, 287 CPU-min |
 
-The clean-clone run of 8111f83 (with `../shared` beside it, the same benches and
-the same figures) took 33.1 min wall and 240 CPU-min, each deck's CPU about
-half of the table's: the host ran faster, so CI time here varies by more than
-the project's changes move it.
+The run of df592d3 before it (the same benches, its ff lane stopped at the
+operating point) took 40.9 min wall and 293 CPU-min. The model's long runs
+take 180 to 213 s, against 66 to 85 s with a copy of each unit for every pin,
+because the rescans of the byte at the hot end and after the step now follow
+one another.
 
 Block benches at tt from `make test` in the same CI run (four at a time, beside
 signoff), as CPU time. rx_dline and rx_dline_live run in `signoff run` instead
@@ -226,16 +226,17 @@ signoff), as CPU time. rx_dline and rx_dline_live run in `signoff run` instead
 
 | bench | CPU |
 |---|---|
-| tx_leg | 1.3 s |
-| tx_clkbuf | 26 s |
-| tx_driver | 24 s |
-| tx_strobe_drv | 11 s |
-| tx_ser4 | 67 s |
-| rx_strobe | 2.2 s |
-| rx_ckgen | 2.7 s |
-| rx_strobe_path | 4.1 s |
-| rx_slicer | 9.3 s |
-| rx_slicer_offset | 57 s |
-| rx_vref_dac | 80 s |
+| tx_leg | 0.8 s |
+| tx_clkbuf | 14 s |
+| tx_driver | 13 s |
+| tx_strobe_drv | 5.9 s |
+| tx_ser4 | 38 s |
+| rx_strobe | 1.3 s |
+| rx_ckgen | 1.7 s |
+| rx_strobe_path | 2.5 s |
+| rx_slicer | 6.5 s |
+| rx_slicer_offset | 36 s |
+| rx_vref_dac | 48 s |
 
-CI is over its 40-minute aim (`ci_time` in `signoff/pending`).
+CI took 40.3 and 40.9 min here against its 40-minute aim, and 50.7 min before
+on a slower host (`ci_time` in `signoff/pending`).
